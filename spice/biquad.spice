@@ -2,7 +2,7 @@
 * biquad_core brings out both CM loops (cmo, vlg) and each OTA's inputs (a1, a2), so that cmfb_pm and cm_cross can
 * break them. biquad joins them.
 .include ctrl.spice
-.include negr.spice
+* ota, gm_in, negr and bias are listed cells, so each run gets them, npair included, from signoff's cell netlists.
 
 .subckt biquad_core vdd vss inp inn outp outn iref en fc0 fc1 fc2 qc0 qc1 qc2 cmo1 vlg1 cmo2 vlg2 intp intn
 + a1p a1n a2p a2n
