@@ -166,3 +166,17 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
     for name in bench.ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)
     assert_failed(*run_main(bench.main, [], capsys))
+
+
+def test_bench_whose_simulation_fails_exits_non_zero(tmp_path, monkeypatch, capsys):
+    """ngspice on decks without models or cells: the first run that stops ends the bench with an error."""
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* no models\n")
+    netlist.write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    code, out, err = run_main(bench.main, [], capsys)
+    assert_failed(code, out, err)
+    assert "ngspice" in err
