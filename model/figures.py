@@ -64,11 +64,13 @@ def corner_figures(directory):
                 ("q_transistor", q_transistor), ("zero_khz", float(tank.low_frequency_zero(f0)[0]) / 1e3)]
 
     # EVERY FREQUENCY CODE
-    q_by_code = {}
+    q_by_code, f0_by_code = {}, []
     for fcode in decks.CODES:
         f0_code, q_by_code[fcode, q_code] = tank_of(blocks, fcode, q_code).resonance()
+        f0_by_code.append(f0_code)
         figures += [(f"f0_fc{fcode}_mhz", f0_code / 1e6), (f"q_fc{fcode}", q_by_code[fcode, q_code])]
-    figures.append(("q_spread_pct", q_spread(q_by_code, q_code)))
+    steps = [100 * (high / low - 1) for low, high in zip(f0_by_code, f0_by_code[1:])]
+    figures += [("min_step_pct", min(steps)), ("q_spread_pct", q_spread(q_by_code, q_code))]
 
     # NOISE
     vn_model = band_noise(GRID, tank.response(GRID), model_noise(blocks, tank, GRID))[0]

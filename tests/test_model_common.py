@@ -49,9 +49,9 @@ def negr(freq, fcode, qcode):
     return sum(cell_admittance(cell, freq)[0 if decks.cell_is_on(cell, fcode, qcode) else 1] for cell in cells)
 
 
-def code_vectors(freq, fcode):
+def code_vectors(freq, fcode, units=None):
     s = 2j * np.pi * freq
-    return {"ota_g": G_UNIT * fcode + 0 * s, "ota_yin": s * C_IN, "ota_yout": G_OUT + s * 20e-15,
+    return {"ota_g": G_UNIT * (units or {}).get(fcode, fcode) + 0 * s, "ota_yin": s * C_IN, "ota_yout": G_OUT + s * 20e-15,
             "ota_yrev": s * 2e-15, "gin": GIN + 0 * s, "gin_yout": G_GIN_OUT + s * C_GIN, "c_int": s * C_INT,
             "c_out": s * C_OUT, "y_load": s * C_LOAD}
 
@@ -73,13 +73,14 @@ def output_noise(freq):
     return np.abs(g / determinant) ** 2 * node1 + np.abs(y1 / determinant) ** 2 * node2
 
 
-def results(directory, scale_g=1.0, noise_scale=1.0):
+def results(directory, scale_g=1.0, noise_scale=1.0, units=None):
     """Write a whole result folder; the transistor biquad has its OTAs' transconductance times scale_g and its
-    noise density times noise_scale."""
+    noise density times noise_scale. units maps a frequency code to the OTA units that it turns on, where that
+    differs from the code itself."""
     os.makedirs(directory, exist_ok=True)
     cells = decks.negr_cells()
     for fcode in decks.CODES:
-        vectors = code_vectors(BLOCK_FREQ, fcode)
+        vectors = code_vectors(BLOCK_FREQ, fcode, units)
         write(os.path.join(directory, f"blocks_fc{fcode}.dat"),
               [("frequency", BLOCK_FREQ)] + [(name, vectors[name]) for name in
                                              ("ota_g", "ota_yin", "ota_yout", "ota_yrev", "gin", "gin_yout",

@@ -33,8 +33,21 @@ def test_every_frequency_code_rises(synthetic):
     _, values = synthetic
     f0 = [values[f"f0_fc{code}_mhz"] for code in range(1, 8)]
     assert all(b > a for a, b in zip(f0, f0[1:]))
+    smallest = min(100 * (b / a - 1) for a, b in zip(f0, f0[1:]))
+    assert values["min_step_pct"] == pytest.approx(smallest, rel=1e-9)
+    assert values["min_step_pct"] > 10
     q = [values[f"q_fc{code}"] for code in range(1, 8)]
     assert values["q_spread_pct"] == pytest.approx(100 * (max(q) / min(q) - 1), rel=1e-6)
+
+
+@pytest.mark.parametrize("units, flat", [({2: 1}, 0), ({7: 6}, 5)])
+def test_smallest_step_is_the_flat_one(tmp_path, units, flat):
+    values = dict(corner_figures(results(str(tmp_path), units=units)))
+    f0 = [values[f"f0_fc{code}_mhz"] for code in range(1, 8)]
+    steps = [100 * (b / a - 1) for a, b in zip(f0, f0[1:])]
+    assert min(range(6), key=steps.__getitem__) == flat
+    assert values["min_step_pct"] == pytest.approx(steps[flat], rel=1e-9)
+    assert abs(values["min_step_pct"]) < 1
 
 
 def test_start_figures(synthetic):
