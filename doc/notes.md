@@ -110,3 +110,14 @@ loaded by one unit's slice diode against about 215 fF of wiring on cmo and 68 fF
 the code, so its pole fell near the crossover. The slice diode went to the width of the lvt load it mirrors (W 2)
 and the CMFB to 20 uA a side, which doubles cmo's conductance and the CMFB's transconductance together. cmfb_pm
 now reads 59.2 deg at slow (doc/attempts/cmfb_pm-4 to -6).
+
+## Tank CM dips at wake
+
+The wake row is met (1.01 us at slow), but not along the plan's wake budget. In power-down every tail and load is
+off, so the tank nodes float: 0.56 V at slow, 1.73 V at typical and 1.98 V at fast. When enable rises at slow, the
+tails come on before the CMFB has pulled the loads up, and the output CM falls to about 0.08 V some 0.35 us after
+enable. Every tail is in triode there and the tank carries no signal. The CM loops then overshoot to 1.05 V and
+settle, so the CM transient and not the tank envelope sets the wake time at slow. The model's burst settling starts
+from the floated tank and carries this dip. The cure is to hold the tank near its CM in power-down, within the 2 uA
+of ipd, and to start the loads no later than the tails. It is left for later work, with wake under 0.5 us at every
+corner as the goal.
