@@ -33,3 +33,4 @@ include mk/ctrl.mk
 include mk/xschem.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/records.mk

@@ -18,6 +18,7 @@ FATAL = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small|doanal
                    r"could not find a valid modelname|unknown subckt", re.IGNORECASE | re.MULTILINE)
 MAX_RUNS = 2               # ngspice processes at once
 POLL_S = 0.2
+RECORDS = "SIGNOFF_RECORDS"  # set by `--at records=1`: the blocks deck adds the long records' DC sweeps
 
 
 def corner_from_environment():
@@ -31,6 +32,20 @@ def corner_from_environment():
         raise MeasureError(f"SIGNOFF_DIR is no directory: {os.environ['SIGNOFF_DIR']}")
     return decks.Corner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                         os.path.abspath(os.environ["SIGNOFF_DIR"]))
+
+
+def records_from_environment():
+    """True when the run was given `--at records=1`; unset or 0 is the CI run."""
+    value = os.environ.get(RECORDS)
+    if value is None:
+        return False
+    try:
+        number = float(value)
+    except ValueError:
+        raise MeasureError(f"{RECORDS} is {value!r}, not 0 or 1") from None
+    if number not in (0.0, 1.0):
+        raise MeasureError(f"{RECORDS} is {value!r}, not 0 or 1")
+    return number == 1.0
 
 
 def write_deck(corner, name, text):
@@ -95,7 +110,7 @@ class Runs:
         self.running = {}
 
 
-def simulate(corner):
+def simulate(corner, records=False):
     """The transistor biquad and the start deck run first; the blocks are then held at the common mode that the
     CM loops reach in the start deck."""
     pdk_root = os.environ.get("PDK_ROOT")
@@ -110,7 +125,7 @@ def simulate(corner):
         runs.wait("start")
         start = read_start(corner.directory)
         level = (start.final["cm_out"] + start.final["cm_int"]) / 2
-        write_deck(corner, "blocks", decks.blocks_deck(corner, level))
+        write_deck(corner, "blocks", decks.blocks_deck(corner, level, records=records))
         runs.start("blocks")
         runs.wait("biquad")
         runs.wait("blocks")
@@ -127,7 +142,7 @@ def main(argv=None):
             directory = args.results
         else:
             corner = corner_from_environment()
-            simulate(corner)
+            simulate(corner, records_from_environment())
             directory = corner.directory
         report(corner_figures(directory))
     except MeasureError as error:

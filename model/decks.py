@@ -14,6 +14,8 @@ STANDARD_CELLS = os.path.join("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
 CODES = range(1, 8)
 DETAIL_CODE = 4              # frequency code of the DC sweeps, the noise runs and the transistor comparison
 DETAIL_Q_CODE = 4
+RECORD_CODES = (1, 4, 7)     # frequency codes of the long records' DC curves
+RECORD_NEGR_GAIN = 0.875     # negr's differential voltage over vmd in the records' DC sweeps (0.5 in the others)
 BLOCK_SWEEP = "dec 20 1e5 1e8"
 BIQUAD_SWEEP = "dec 100 1e6 1e8"   # the f0 bench's sweep, so that the peak is read from the same points
 DC_SWEEP = (-0.4, 0.4, 0.01)  # OTA and gm_in input, V differential; negr gets half of it
@@ -180,11 +182,12 @@ def control_header():
 
 # BLOCK DECK
 
-def blocks_deck(corner, level, cells=None, capacitors=None):
+def blocks_deck(corner, level, cells=None, capacitors=None, records=False):
     """Every block on its own, biased from one copy of the bias tree, its ports held at the tank's common mode
     (level, from the start deck) and driven differentially from vmd: each OTA twice (input driven, output
     driven), gm_in twice (through the source resistance, and at its output), every negr cell on and off, and
-    each tank node's capacitors. One ac a frequency code; the DC sweeps, noise and CM sweeps at DETAIL_CODE."""
+    each tank node's capacitors. One ac a frequency code; the DC sweeps, noise and CM sweeps at DETAIL_CODE. With
+    records, the DC curves are swept again at RECORD_CODES after everything else, for the long records."""
     cells = negr_cells() if cells is None else cells
     capacitors = tank_capacitors() if capacitors is None else capacitors
     lines = [
@@ -294,7 +297,7 @@ def blocks_deck(corner, level, cells=None, capacitors=None):
         f"bsneg sneg 0 v = 0.5 * ({negr_sum})",
         "",
     ]
-    lines.append(blocks_control(cells))
+    lines.append(blocks_control(cells, records))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -311,7 +314,7 @@ def set_codes(code):
     return "\n".join(text) + "\n"
 
 
-def blocks_control(cells):
+def blocks_control(cells, records=False):
     ac_vectors = [
         "let vda = v(aip) - v(ain)",
         "let vdb = v(bop) - v(bon)",
@@ -365,8 +368,25 @@ def blocks_control(cells):
                 text.append("setplot previous\n")
                 text.append(f"wrdata noise_{name}.dat onoise_spectrum\n")
             text.append(cm_sweeps(cells))
+    if records:
+        text.append(record_sweeps(dc_vectors, dc_names))
     text.append("echo \"blocks done\" > blocks.done\n")
     text.append(".endc")
+    return "".join(text)
+
+
+def record_sweeps(dc_vectors, dc_names):
+    """The DC curves at each of RECORD_CODES into dc_records_fcN.dat. Two tones of 100 mV each swing the tank nodes
+    to 200 mV and more, past the half-range sweep that negr gets in the detail code's curves, so negr's drive is
+    raised to RECORD_NEGR_GAIN of vmd here."""
+    text = ["* RECORDS\n",
+            f"alter @enp[gain] = {RECORD_NEGR_GAIN / 2}\n",
+            f"alter @enn[gain] = {-RECORD_NEGR_GAIN / 2}\n"]
+    for code in RECORD_CODES:
+        text.append(set_codes(code))
+        text.append(f"dc vmd {DC_SWEEP[0]} {DC_SWEEP[1]} {DC_SWEEP[2]}\n")
+        text.append("\n".join(dc_vectors) + "\n")
+        text.append(f"wrdata dc_records_fc{code}.dat {' '.join(dc_names)}\n")
     return "".join(text)
 
 

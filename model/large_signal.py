@@ -198,13 +198,22 @@ def im3_at(model, centre, spacing, amplitude_out=0.1):
     length = 2 / spacing
     step = 1 / (spacing * POINTS_PER_CYCLE * (low + 3))
     amplitude_in = amplitude_out / abs(model.phasors(centre, 1.0)[1])
+    previous = None
     for _ in range(AMPLITUDE_TRIES):
         t, v2 = tone_record(model, [(f1, amplitude_in), (f2, amplitude_in)], settle, length, step)
         below, tone1, tone2, above = two_tone_spectrum(t, v2, spacing, [low - 1, low, low + 1, low + 2])
         amplitude = (tone1 + tone2) / 2
         if abs(amplitude / amplitude_out - 1) < AMPLITUDE_TOLERANCE:
             return float(20 * np.log10(max(below, above) / amplitude)), float(amplitude), float(amplitude_in)
-        amplitude_in *= amplitude_out / amplitude
+        # Secant on the last two tries: in compression the plain ratio closes only part of the gap each time.
+        guess = amplitude_in * amplitude_out / amplitude
+        if previous is not None and amplitude != previous[1]:
+            slope = (amplitude - previous[1]) / (amplitude_in - previous[0])
+            secant = amplitude_in + (amplitude_out - amplitude) / slope
+            if slope > 0 and 0.5 * amplitude_in < secant < 2 * amplitude_in:
+                guess = secant
+        previous = (amplitude_in, amplitude)
+        amplitude_in = guess
     raise MeasureError(f"the tones did not reach {amplitude_out * 1e3:.0f} mV within {AMPLITUDE_TRIES} tries")
 
 

@@ -141,23 +141,38 @@ class Burst:
                 "negr1": tail_q * activity("negr", cm_int), "negr2": tail_q * activity("negr", cm_out),
                 "gin": tail_n * activity("gin_out", cm_out)}
 
-    def record(self, freq, amplitude, phase=0.0, seed=None, stop=RECORD_STOP):
-        """(t, outp, outn) for the input amplitude sin(2 pi freq t + phase) from t = 0, enable at T_ENABLE.
-        With a seed, each node also gets white current noise of its density, scaled by its blocks' activity."""
-        m = self.model
+    def grid(self, freq, stop=RECORD_STOP):
+        """(time step, time grid) of a record: the coefficients and the noise are held over each step."""
         step = 1 / (freq * POINTS_PER_CYCLE)
-        grid = np.arange(int(stop / step) + 1) * step
+        return step, np.arange(int(stop / step) + 1) * step
+
+    def coefficients(self, grid):
+        """(g1, g2, ga, gb, gin, activities) on grid, each block's terms following its activity."""
+        m = self.model
         a = self.activities(grid)
         g1 = m.g1 + self.ota_out * (a["ota1"] - 1) + self.negr * (a["negr1"] - 1)
         g2 = m.g2 + self.ota_out * (a["ota2"] - 1) + self.negr * (a["negr2"] - 1) + self.gin_out * (a["gin"] - 1)
         ga, gb, gin = m.ga * a["ota1"], m.gb * a["ota2"], m.gin * a["gin"]
+        return g1, g2, ga, gb, gin, a
+
+    def noise(self, grid, step, a, seed):
+        """Per-side white current noise into node 1 and node 2 on grid, held over each step, from its own seed."""
+        generator = np.random.default_rng(seed)
+        scale1 = math.sqrt(self.noise_1 / (2 * step))
+        scale2 = math.sqrt(self.noise_2 / (2 * step))
+        noise1 = scale1 * np.sqrt((a["ota1"] + a["negr1"]) / 2) * generator.standard_normal(len(grid))
+        noise2 = scale2 * np.sqrt((a["ota2"] + a["negr2"] + a["gin"]) / 3) * generator.standard_normal(len(grid))
+        return noise1, noise2
+
+    def record(self, freq, amplitude, phase=0.0, seed=None, stop=RECORD_STOP):
+        """(t, outp, outn) for the input amplitude sin(2 pi freq t + phase) from t = 0, enable at T_ENABLE.
+        With a seed, each node also gets white current noise of its density, scaled by its blocks' activity."""
+        m = self.model
+        step, grid = self.grid(freq, stop)
+        g1, g2, ga, gb, gin, a = self.coefficients(grid)
         noise1 = noise2 = np.zeros_like(grid)
         if seed is not None:
-            generator = np.random.default_rng(seed)
-            scale1 = math.sqrt(self.noise_1 / (2 * step))
-            scale2 = math.sqrt(self.noise_2 / (2 * step))
-            noise1 = scale1 * np.sqrt((a["ota1"] + a["negr1"]) / 2) * generator.standard_normal(len(grid))
-            noise2 = scale2 * np.sqrt((a["ota2"] + a["negr2"] + a["gin"]) / 3) * generator.standard_normal(len(grid))
+            noise1, noise2 = self.noise(grid, step, a, seed)
         omega = 2 * math.pi * freq
 
         def rhs(t, y):
