@@ -15,7 +15,8 @@ CODES = range(1, 8)
 DETAIL_CODE = 4              # frequency code of the DC sweeps, the noise runs and the transistor comparison
 DETAIL_Q_CODE = 4
 RECORD_CODES = (1, 4, 7)     # frequency codes of the long records' DC curves
-RECORD_NEGR_GAIN = 0.875     # negr's differential voltage over vmd in the records' DC sweeps (0.5 in the others)
+RECORD_SWEEP = (-0.5, 0.5, 0.01)   # vmd in the records' DC sweeps
+RECORD_NEGR_GAIN = 0.7       # negr's differential voltage over vmd in the records' DC sweeps (0.5 in the others)
 BLOCK_SWEEP = "dec 20 1e5 1e8"
 BIQUAD_SWEEP = "dec 100 1e6 1e8"   # the f0 bench's sweep, so that the peak is read from the same points
 DC_SWEEP = (-0.4, 0.4, 0.01)  # OTA and gm_in input, V differential; negr gets half of it
@@ -377,14 +378,14 @@ def blocks_control(cells, records=False):
 
 def record_sweeps(dc_vectors, dc_names):
     """The DC curves at each of RECORD_CODES into dc_records_fcN.dat. Two tones of 100 mV each swing the tank nodes
-    to 200 mV and more, past the half-range sweep that negr gets in the detail code's curves, so negr's drive is
-    raised to RECORD_NEGR_GAIN of vmd here."""
+    past 300 mV and gm_in's input to about 400 mV in compression, past the detail code's sweeps, so vmd and negr's
+    share of it are both raised here."""
     text = ["* RECORDS\n",
             f"alter @enp[gain] = {RECORD_NEGR_GAIN / 2}\n",
             f"alter @enn[gain] = {-RECORD_NEGR_GAIN / 2}\n"]
     for code in RECORD_CODES:
         text.append(set_codes(code))
-        text.append(f"dc vmd {DC_SWEEP[0]} {DC_SWEEP[1]} {DC_SWEEP[2]}\n")
+        text.append(f"dc vmd {RECORD_SWEEP[0]} {RECORD_SWEEP[1]} {RECORD_SWEEP[2]}\n")
         text.append("\n".join(dc_vectors) + "\n")
         text.append(f"wrdata dc_records_fc{code}.dat {' '.join(dc_names)}\n")
     return "".join(text)

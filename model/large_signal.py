@@ -22,11 +22,11 @@ RELATIVE_TOLERANCE = 1e-9
 class Fitted:
     """A block's DC curve (per-side current against differential voltage) as a smooth polynomial through zero."""
 
-    def __init__(self, curve):
+    def __init__(self, curve, degree=FIT_DEGREE):
         v, i = curve.v, curve.i
         self.name = curve.name
         self.low, self.high = v[0], v[-1]
-        fit = chebyshev.Chebyshev.fit(v, i, FIT_DEGREE, domain=[v[0], v[-1]])
+        fit = chebyshev.Chebyshev.fit(v, i, degree, domain=[v[0], v[-1]])
         misfit = np.max(np.abs(fit(v) - i))
         if misfit > FIT_TOLERANCE * np.max(np.abs(i)):
             raise MeasureError(f"{curve.name}: no smooth fit (misfit {misfit:.3g} A)")

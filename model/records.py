@@ -22,6 +22,7 @@ from model.wake import burst_of, read_activity, read_start
 
 SPACING_SHARE = 1 / 40.5     # two-tone spacing over f0: the tones sit half of it either side of f0
 SEED = 1
+FIT_DEGREE = 21              # the records' curves span a wider range than the bench's, so their fit takes more terms
 BURSTS = 1000
 AMPLITUDES_MV = (5, 10, 20, 30, 50, 70, 100)    # output amplitude a tone
 LIMITS = os.path.join(decks.ROOT, "signoff", "biquad.limits.toml")
@@ -47,7 +48,8 @@ def record_shapes(directory, cells, fcode, qcode=decks.DETAIL_Q_CODE):
     gin = Curve(column(table, "gin_v", path, complex_needed=False),
                 column(table, "gin_i", path, complex_needed=False), f"{path}: gin_i")
     negr = Curve(negr_v, negr_i, f"{path}: negr at qc {qcode}")
-    return {"ota": Fitted(ota).shape, "gin": Fitted(gin).shape, "negr": Fitted(negr).excess}
+    return {"ota": Fitted(ota, FIT_DEGREE).shape, "gin": Fitted(gin, FIT_DEGREE).shape,
+            "negr": Fitted(negr, FIT_DEGREE).excess}
 
 
 def large_model(blocks, directory, cells, fcode, qcode=decks.DETAIL_Q_CODE):
@@ -82,19 +84,27 @@ def im3_against_amplitude(directory, amplitudes, fcodes=decks.RECORD_CODES, qcod
 
 
 def hd3_records(directory):
-    """(HD3 with the detail code's curves, as the model bench reads it; HD3 with the records' curves; output
-    amplitude) at HD3_AMPLITUDE peak, at the detail codes."""
+    """({"hd3_dbc": HD3 with the detail code's curves, as the model bench reads it, "hd3_records_dbc": HD3 with the
+    records' curves, "hd3_amp_mv": output amplitude}, [failures]) at HD3_AMPLITUDE peak, at the detail codes."""
     cells = decks.negr_cells()
     blocks = load_blocks(directory, cells)
     code, q_code = decks.DETAIL_CODE, decks.DETAIL_Q_CODE
     tank = tank_of(blocks, code, q_code)
     f0, _ = tank.resonance()
-    bench_shapes = {"ota": Fitted(blocks.ota_curve).shape, "gin": Fitted(blocks.gin_curve).shape,
-                    "negr": Fitted(blocks.negr.curve(code, q_code)).excess}
-    bench_level, amplitude, _ = hd3_at(node_model(tank, f0, bench_shapes), f0, HD3_AMPLITUDE)
-    record_model, _, _ = large_model(blocks, directory, cells, code, q_code)
-    record_level, _, _ = hd3_at(record_model, f0, HD3_AMPLITUDE)
-    return bench_level, record_level, amplitude
+    found, failures = {}, []
+    try:
+        shapes = {"ota": Fitted(blocks.ota_curve).shape, "gin": Fitted(blocks.gin_curve).shape,
+                  "negr": Fitted(blocks.negr.curve(code, q_code)).excess}
+        found["hd3_dbc"], amplitude, _ = hd3_at(node_model(tank, f0, shapes), f0, HD3_AMPLITUDE)
+        found["hd3_amp_mv"] = 1e3 * amplitude
+    except MeasureError as error:
+        failures.append(f"HD3 with the bench's curves: {error}")
+    try:
+        found["hd3_records_dbc"], _, _ = hd3_at(large_model(blocks, directory, cells, code, q_code)[0], f0,
+                                                HD3_AMPLITUDE)
+    except MeasureError as error:
+        failures.append(f"HD3 with the records' curves: {error}")
+    return found, failures
 
 
 def burst_record(directory, count, seed=SEED):
@@ -154,8 +164,9 @@ def corner_records(directory, amplitudes_mv, bursts, seed, times_path=None, limi
         figures += [(f"f0_fc{fcode}_mhz", f0 / 1e6), (f"q_fc{fcode}", q)]
         figures += [(im3_name(fcode, amplitude * 1e3), level) for amplitude, level in levels]
     try:
-        bench_level, record_level, amplitude = hd3_records(directory)
-        figures += [("hd3_dbc", bench_level), ("hd3_records_dbc", record_level), ("hd3_amp_mv", 1e3 * amplitude)]
+        levels, missed = hd3_records(directory)
+        figures += list(levels.items())
+        failures += missed
     except MeasureError as error:
         failures.append(f"HD3: {error}")
     if bursts:

@@ -28,7 +28,7 @@ G_IN = 16e-6
 
 
 def record_curves(directory):
-    sweep = np.arange(-40, 41) * 0.01
+    sweep = np.arange(-50, 51) * 0.01
     negr_v = decks.RECORD_NEGR_GAIN * sweep
     cells = decks.negr_cells()
     for fcode, cubic in CUBIC.items():
@@ -161,10 +161,18 @@ def test_missing_record_curve_fails_its_code_only(tmp_path):
 # HD3
 
 def test_hd3_with_either_curves(folder):
-    bench_level, record_level, amplitude = records.hd3_records(folder)
-    assert amplitude == pytest.approx(0.1, rel=2e-3)
+    levels, failures = records.hd3_records(folder)
+    assert failures == [] and levels["hd3_amp_mv"] == pytest.approx(100, rel=2e-3)
     # The synthetic bench curves are cubic in every block, the records' in gm_in alone.
-    assert bench_level != pytest.approx(record_level, abs=1)
+    assert levels["hd3_dbc"] != pytest.approx(levels["hd3_records_dbc"], abs=1)
+
+
+def test_hd3_keeps_the_bench_curves_when_the_records_fail(tmp_path):
+    directory = str(tmp_path)
+    results(directory)
+    levels, failures = records.hd3_records(directory)
+    assert sorted(levels) == ["hd3_amp_mv", "hd3_dbc"]
+    assert len(failures) == 1 and "records' curves" in failures[0] and "dc_records_fc4.dat" in failures[0]
 
 
 # WAKE SPREAD
@@ -357,4 +365,5 @@ def test_records_sweeps_only_with_the_option(tmp_path):
     for code in decks.RECORD_CODES:
         assert f"wrdata dc_records_fc{code}.dat" in extended
     assert f"alter @enp[gain] = {decks.RECORD_NEGR_GAIN / 2}" in extended
+    assert extended.count(f"dc vmd {decks.RECORD_SWEEP[0]} {decks.RECORD_SWEEP[1]}") == len(decks.RECORD_CODES)
     assert extended.index("wrdata cm_inputs.dat") < extended.index("wrdata dc_records_fc1.dat")
