@@ -54,8 +54,8 @@ def plot_im3(curves, corners, path, amplitudes_mv, fcodes=decks.RECORD_CODES):
 
 
 def wake_spreads(base, corners):
-    """({corner: wake times in us}, the locked limit in us)."""
-    spreads, limits = {}, set()
+    """({corner: wake times in us}, {corner: the wake bench's figure in us}, the locked limit in us)."""
+    spreads, benches, limits = {}, {}, set()
     for corner in corners:
         values = records.read_figures(os.path.join(base, corner, "records.txt"))
         if "wake_limit_us" not in values:
@@ -65,27 +65,31 @@ def wake_spreads(base, corners):
         if len(spreads[corner]) != values.get("bursts"):
             raise MeasureError(f"{corner}: {len(spreads[corner])} wake times, its records give "
                                f"{values.get('bursts')} bursts")
+        benches[corner] = records.bench_row(os.path.join(base, corner, "wake"), "wake", corner)
     if len(limits) != 1:
         raise MeasureError("the corners' records give different wake limits")
-    return spreads, limits.pop()
+    return spreads, benches, limits.pop()
 
 
-def plot_wake(spreads, limit_us, path):
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    high = max(limit_us, max(np.max(times) for times in spreads.values())) * 1.05
+def plot_wake(spreads, benches, limit_us, path):
+    figure, rows = plt.subplots(len(spreads), 1, sharex=True, figsize=(6.4, 1.3 + 1.2 * len(spreads)), dpi=100)
+    rows = np.atleast_1d(rows)
+    high = max(limit_us, *(np.max(times) for times in spreads.values())) * 1.05
     bins = np.arange(0, high + BIN_US, BIN_US)
-    for corner, times in spreads.items():
-        axes.hist(times, bins=bins, histtype="stepfilled", alpha=0.6,
-                  label=f"{corner}: mean {np.mean(times):.3f} us, sigma {1e3 * np.std(times):.1f} ns")
-    axes.axvline(limit_us, color="red", linewidth=1)
-    axes.text(limit_us, axes.get_ylim()[1] * 0.9, " wake limit", color="red", fontsize=8)
-    axes.set_xlim(0, high)
-    axes.set_xlabel("wake time from enable (us)")
-    axes.set_ylabel(f"bursts a {BIN_US * 1e3:g} ns bin")
-    axes.legend(fontsize=7, loc="upper left")
-    count = {len(times) for times in spreads.values()}
-    axes.set_title(f"Wake over {'/'.join(str(c) for c in sorted(count))} bursts a corner, fc 4, qc 4, "
-                   f"own tone phase and noise each (model)", fontsize=9)
+    for axes, (corner, times) in zip(rows, spreads.items()):
+        counts, _, _ = axes.hist(times, bins=bins, histtype="stepfilled", color="tab:blue")
+        axes.set_ylim(0, 1.5 * np.max(counts))
+        axes.axvline(limit_us, color="red", linewidth=1, label="wake limit")
+        axes.axvline(benches[corner], color="black", linestyle="--", linewidth=1,
+                     label="wake bench (transistors, extracted OTA)")
+        axes.text(0.01, 0.85, f"{corner}: {len(times)} bursts, mean {np.mean(times):.3f} us, "
+                             f"sigma {1e3 * np.std(times):.1f} ns", transform=axes.transAxes, fontsize=8)
+        axes.set_ylabel("bursts", fontsize=8)
+        axes.tick_params(labelsize=8)
+    rows[-1].legend(fontsize=7, loc="upper right", bbox_to_anchor=(0.93, 1.0))
+    rows[-1].set_xlim(0, high)
+    rows[-1].set_xlabel(f"wake time from enable (us), {BIN_US * 1e3:g} ns bins")
+    rows[0].set_title("Wake spread at fc 4, qc 4, each burst with its own tone phase and noise (model)", fontsize=9)
     figure.text(0.01, 0.01, SOURCE, fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, metadata={"Software": "scripts/plot_records.py"})
@@ -100,12 +104,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         curves = im3_curves(args.base, args.corners, records.AMPLITUDES_MV)
-        spreads, limit_us = wake_spreads(args.base, args.corners)
+        spreads, benches, limit_us = wake_spreads(args.base, args.corners)
     except MeasureError as error:
         fail(str(error))
     os.makedirs(args.plots, exist_ok=True)
     plot_im3(curves, args.corners, os.path.join(args.plots, IM3_PLOT), records.AMPLITUDES_MV)
-    plot_wake(spreads, limit_us, os.path.join(args.plots, WAKE_PLOT))
+    plot_wake(spreads, benches, limit_us, os.path.join(args.plots, WAKE_PLOT))
     return 0
 
 

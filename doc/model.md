@@ -1,0 +1,202 @@
+# Model of the biquad
+
+The model in model/ describes the biquad by its two node equations, and takes every term of them from block
+simulations at the same corner. The CI bench `model` builds it at each corner and compares its f0 and Q at fc 4
+with an ac run of the transistor biquad in the same run (row model_f0). `make records` runs what is too long for
+CI: two-tone IM3 against amplitude, HD3 beside the hd3 bench, and the wake over a thousand bursts.
+
+## Node equations
+
+Node int (1) and node out (2) are written in differential voltage and per-side current, so a capacitance C from
+each side to ground counts as C/2:
+
+    Y1 v1 = Ga v2
+    Y2 v2 = Gin vin - Gb v1
+    H = v2 / vin = Gin Y1 / (Y1 Y2 + Ga Gb)
+
+| Term | Holds |
+|---|---|
+| Y1 | C1 and node int's wiring capacitance, ota1's output, ota2's input, negr1 |
+| Y2 | C2 and node out's wiring capacitance, ota2's output, ota1's input, negr2, gm_in's output, the output load |
+| Ga, Gb | the OTA's transconductance with its outputs held, plus the other OTA's reverse transfer |
+| Gin | gm_in driven through the 1 kOhm source |
+
+Every term is complex and comes from the blocks deck, one ac run (20 points a decade, 0.1 to 100 MHz) at each
+frequency code 1 to 7. The deck holds each block on its own, biased from one copy of the bias tree, with its ports
+at the common mode that the start deck settles to, and drives it differentially: the drawn OTA (its extraction)
+once from the input and once from the output, gm_in twice, every npair cell of negr on and off, and copies of
+the capacitors that biquad_core puts on each tank node. negr at a code is the sum of its cells that are on.
+Between the samples the conductance and the capacitance of each term are splined in log f.
+
+f0 and Q are read from |H| on the f0 bench's grid (100 points a decade) by the same code as the f0 and q benches.
+Output noise is the per-side current noise of the OTA, negr and gm_in (.noise of each block at fc 4) through the
+transimpedances from each node to the output, integrated over the -3 dB band.
+
+## Large signal
+
+For linearity the node equations are integrated in time with the blocks' DC curves:
+
+    c1 dv1/dt = ga A(v2) - g1 v1 - N1(v1)
+    c2 dv2/dt = gin I(vin) - gb B(v1) - g2 v2 - N2(v2)
+
+The coefficients are real and matched to the complex tank at the tone frequency. Each equation is divided by the
+phase of its OTA's transconductance, so the OTAs' excess phase shows as node conductance. A, B and I are the
+OTA's and gm_in's DC curves over their slope at zero, and N is negr's current beyond its slope, which g1 and g2
+already hold. A curve is a DC sweep of the differential input with the outputs held at the common mode, fitted by
+a Chebyshev series that must hold within 2e-4 of the largest current at every swept point. A record starts from
+the small-signal steady state and is integrated by scipy's DOP853.
+
+| Curves | Codes | OTA and gm_in input | negr | Series degree | Used for |
+|---|---|---|---|---|---|
+| bench's | fc 4 | -400 to 400 mV | -200 to 200 mV | 13 | the model bench's HD3 |
+| records' | fc 1, 4, 7 | -500 to 500 mV | -350 to 350 mV | 21 | IM3, and HD3 beside the bench's |
+
+The records' sweeps are added to the blocks deck only when the model bench is run with `--at records=1`. The CI
+run does not set it, and its decks and figures are the same as without the option.
+
+## Burst settling
+
+A burst is the linear node equations from enable, with each block's terms scaled by how far the block works: the
+current of its bias line's tail probe over its final value (start deck), times its small-signal current at the
+common mode of its ports over its value at the tank's own common mode (CM sweeps of the blocks deck). The start
+deck runs both CM loops from power-down with the differential tank open, each OTA's inputs driven with the other
+node's CM, so the output CM of a burst is that record and carries no tone. Each node also gets white current noise
+of its blocks' density at f0, scaled with their activity and held over each step. The tone at f0 is set for
+100 mV peak at the output, and the wake is read as the wake bench reads the transistors: within 1 dB of the final
+amplitude and 20 mV of the final CM.
+
+The burst record steps all its bursts together by the exact solution of the node equations over each step of a
+64th of a period. The coefficients and the noise are held over a step as the bench's adaptive solver holds them,
+and the tone is integrated exactly. On the typical corner's blocks three bursts gave the same wake as the adaptive
+solver within 2 ps (run by hand), and the tests hold the two within 1 ns. A thousand bursts take a few seconds of
+CPU, where the adaptive solver takes about 1.6 s a burst.
+
+## Records
+
+`make records` runs these steps at typ, slow and fast in turn, so that no more than the model bench's own two
+ngspice runs are up at once:
+
+| Step | Command | Gives |
+|---|---|---|
+| model | `signoff sim signoff/biquad.toml model --corner C --samples 0 --at records=1 --out build/records/C/model` | block results with the records' curves |
+| hd3 | `signoff sim signoff/biquad.toml hd3 --corner C --samples 0 --out build/records/C/hd3` | HD3 of the transistors |
+| wake | `signoff sim signoff/biquad.toml wake --corner C --samples 0 --out build/records/C/wake` | wake of the transistors |
+| records | `python3 -m model.records corner build/records/C/model --times build/records/C/wake_times.txt` | IM3, HD3 and the bursts |
+
+Each step's exit status is kept beside its log. A step that fails shows as failed in build/records/table.md,
+with its reason, and the target exits non-zero after every corner has run. The target then draws the two plots
+below. `make records_plots` draws them again from build/records.
+
+- Two-tone IM3: two equal tones f0/40.5 apart, placed symmetrically about the tank's f0, at fc 1, 4 and 7 and
+  qc 4. The input is set by a secant on the tone amplitude until each tone is within 0.1 % of 5, 10, 20, 30, 50,
+  70 or 100 mV peak at the output. IM3 is the larger product over the mean tone, from two periods of the spacing
+  after eight time constants.
+- HD3: one tone at f0 for 100 mV peak at the output, fc 4, qc 4, with the bench's and with the records' curves.
+- Bursts: a thousand at fc 4, qc 4, each with its own tone phase (uniform) and noise seed, both drawn from seed 1.
+
+## Results
+
+Every figure below is from one `make records` run of commit 5df5284. Every step passed at every corner. The run
+took 1096 s of CPU (1083 user, 14 system) and 1072 s of wall time on this machine: per corner about 65 s for the
+model bench, 115 s for hd3, 140 s for wake and 36 s for the records. The two plots were drawn again from that run's
+records by `make records_plots`, after their layout was changed.
+
+### Two tones
+
+IM3 (model), dBc, against the output amplitude a tone:
+
+| Amplitude | typ fc 1 | typ fc 4 | typ fc 7 | slow fc 1 | slow fc 4 | slow fc 7 | fast fc 1 | fast fc 4 | fast fc 7 |
+|---|---|---|---|---|---|---|---|---|---|
+| f0, MHz | 4.360 | 17.250 | 29.898 | 3.850 | 15.248 | 26.469 | 4.750 | 18.786 | 32.546 |
+| Q | 10.16 | 11.19 | 10.28 | 9.85 | 10.88 | 9.85 | 10.29 | 11.44 | 10.66 |
+| 5 mV | -62.04 | -61.50 | -61.95 | -62.34 | -61.78 | -62.32 | -61.93 | -61.35 | -61.72 |
+| 10 mV | -49.95 | -49.40 | -49.86 | -50.25 | -49.68 | -50.23 | -49.84 | -49.26 | -49.62 |
+| 20 mV | -37.71 | -37.12 | -37.61 | -38.02 | -37.41 | -37.98 | -37.61 | -36.98 | -37.37 |
+| 30 mV | -30.36 | -29.70 | -30.23 | -30.67 | -29.99 | -30.62 | -30.27 | -29.57 | -30.00 |
+| 50 mV | -20.67 | -19.77 | -20.47 | -21.00 | -20.06 | -20.89 | -20.61 | -19.66 | -20.24 |
+| 70 mV | -14.88 | -13.89 | -14.63 | -15.15 | -14.07 | -14.96 | -14.86 | -13.82 | -14.44 |
+| 100 mV | -12.13 | -11.61 | -11.98 | -12.25 | -11.66 | -12.10 | -12.14 | -11.60 | -11.91 |
+
+![IM3 against amplitude, model](plots/im3_model.png)
+
+The plot is from the model (node equations with the records' DC curves) of the run above.
+
+IM3 rises by 12 dB for each doubling of the amplitude up to 30 mV a tone, as a third-order product should, and
+stays within 1.4 dB over the codes and corners. It is far above the single-tone HD3 (-56 dBc at 100 mV) because the
+products fall inside the passband, where the tank gives them its full gain, while the third harmonic falls
+outside it. An estimate from the OTAs' compression alone comes close. Their current HD3 of -43.3 dBc at 100 mV (model bench,
+typ) gives a cubic coefficient of 2.68 /V^2, two OTAs each putting (3/4) k a^3 G into a node whose transimpedance
+is about Q/G at f0 give 2 Q (3/4) k a^2, and the products, 3.7 % off f0, are 2.3 dB down the resonance. That
+gives -49.2 dBc at 10 mV a tone and fc 4 against the model's -49.4 dBc. No transistor bench runs two tones, so
+this record is not compared with the transistors.
+
+### HD3 at 100 mV
+
+| Corner | Model, bench's curves | Model, records' curves | Transistors (hd3 bench) |
+|---|---|---|---|
+| typ | -56.25 dBc | -56.29 dBc | -57.06 dBc |
+| slow | -56.38 dBc | -56.44 dBc | -57.78 dBc |
+| fast | -56.24 dBc | -56.27 dBc | -56.95 dBc |
+
+The transistor figures are from the schematic with the extracted OTA. The model reads 0.7 to 1.4 dB higher than
+the transistors. Its coefficients are matched to the tank at f0, so the third harmonic at 3 f0 sees the tank
+through f0's terms, and its curves are DC curves with no charge in them. We have not isolated which of the two
+makes the difference. The wider records' curves agree with the bench's within 0.06 dB.
+
+### Wake over a thousand bursts
+
+| Corner | Mean | Sigma | Least | Most | Over 1.5 us | Wake bench (transistors) |
+|---|---|---|---|---|---|---|
+| typ | 0.821 us | 13.4 ns | 0.787 us | 0.865 us | none | 0.643 us |
+| slow | 1.080 us | 53.1 ns | 0.974 us | 1.187 us | none | 1.046 us |
+| fast | 0.494 us | 0 | 0.494 us | 0.494 us | none | 0.548 us |
+
+![Wake spread, model](plots/wake_spread_model.png)
+
+The histograms are from the model's burst record of the run above. The dashed lines are the wake bench of the
+same run (schematic with the extracted OTA), one burst at one tone phase.
+
+None of the 3000 bursts came near the specification's 1.5 us. The wake is read at the end of a half cycle of the
+tone, so the times fall on a comb about half a period apart (29 ns at typ, 33 ns at slow), and the tone phase
+decides on which tooth a burst ends. With the same phases and no noise, sigma is 8.2 ns at typ and 52.6 ns at
+slow. The noise moves single bursts by up to one tooth. It totals 427 uV rms at the output in a typical record
+(50 bursts with no tone, run by hand). A single resonance holds half its noise power in its -3 dB band, which
+gives 302 uV there, beside 304 uV from .noise of the transistor biquad in the same model bench run. At fast every burst wakes at 0.494 us, because there the output CM, which is the same in
+every burst, settles last.
+
+To see where the model and the transistors part, we split one burst of the model (tone phase 0, no noise) and
+the wake bench's record into the time at which the amplitude settles and the time at which the CM settles. This
+was run by hand on the records of the same run, with the wake bench's measurement and the other tolerance opened,
+and is not part of the target.
+
+| Corner | Model: amplitude, CM | Transistors: amplitude, CM | Envelope 0.3 us after enable, model and transistors |
+|---|---|---|---|
+| typ | 0.815 us, 0.487 us | 0.643 us, 0.479 us | 40 mV, 62 mV |
+| slow | 1.047 us, 0.867 us | 1.046 us, 0.854 us | 10 mV, 12 mV |
+| fast | 0.440 us, 0.494 us | 0.548 us, 0.484 us | 44 mV, 66 mV |
+
+- The CM transient is modelled well at every corner. At slow it sets the wake in both: the output CM falls to
+  0.07 V about 0.37 us after enable, and both wake within 1 ns of each other.
+- At typ the tank envelope is late in the model. It holds 40 mV against 62 mV at 0.3 us and 52 mV against 74 mV at
+  0.5 us. From 0.5 to 0.8 us the model's envelope closes on its final value with a time constant of 0.23 us,
+  near the small-signal 2Q/w0 of 0.21 us, while the transistors' closes with 0.16 us.
+- At fast the transistors' envelope overshoots to 114 mV (1.1 dB over its final 100.4 mV) 0.53 us after enable
+  and falls back by 1 us, so its amplitude settles at 0.548 us. The model's envelope does not overshoot, and its
+  wake is its CM settling.
+
+We have not isolated the cause. The burst takes each block's gain from static sweeps and its bias line's tail
+probe, so it misses any part of a block that settles apart from its tail current, and its tank is linear while
+it starts.
+
+## Failures met
+
+- Two tones of 100 mV did not reach their level within eight tries when each try scaled the input by the ratio
+  of the amplitudes, because the tank is deep in compression there. A secant now reaches it in three or four. The
+  spacing f0/40 had put one tone on f0 and the other above it, so f0/40.5 now places them symmetrically.
+- Two tones of 100 mV take the tank nodes past 300 mV, beyond the bench's negr curve. Swept to 400 mV, negr's
+  curve missed the degree-13 fit at typ, and swept to 300 mV it was asked for 302 mV at fc 4. With negr to
+  350 mV and the OTA and gm_in to 400 mV, the first whole run (commit 0eefbae) failed at slow: negr's curve at
+  fc 4 missed the fit (misfit 2.6e-10 A), which also stopped both HD3 figures there, and fc 1 asked gm_in for
+  401 mV. Its table showed the slow records as failed with the three reasons, and the target exited non-zero.
+  The records' curves now run to 500 mV (negr to 350 mV) with a series of degree 21, and each HD3 is kept when
+  the other fails.
