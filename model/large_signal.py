@@ -22,11 +22,11 @@ RELATIVE_TOLERANCE = 1e-9
 class Fitted:
     """A block's DC curve (per-side current against differential voltage) as a smooth polynomial through zero."""
 
-    def __init__(self, curve):
+    def __init__(self, curve, degree=FIT_DEGREE):
         v, i = curve.v, curve.i
         self.name = curve.name
         self.low, self.high = v[0], v[-1]
-        fit = chebyshev.Chebyshev.fit(v, i, FIT_DEGREE, domain=[v[0], v[-1]])
+        fit = chebyshev.Chebyshev.fit(v, i, degree, domain=[v[0], v[-1]])
         misfit = np.max(np.abs(fit(v) - i))
         if misfit > FIT_TOLERANCE * np.max(np.abs(i)):
             raise MeasureError(f"{curve.name}: no smooth fit (misfit {misfit:.3g} A)")
@@ -198,13 +198,22 @@ def im3_at(model, centre, spacing, amplitude_out=0.1):
     length = 2 / spacing
     step = 1 / (spacing * POINTS_PER_CYCLE * (low + 3))
     amplitude_in = amplitude_out / abs(model.phasors(centre, 1.0)[1])
+    previous = None
     for _ in range(AMPLITUDE_TRIES):
         t, v2 = tone_record(model, [(f1, amplitude_in), (f2, amplitude_in)], settle, length, step)
         below, tone1, tone2, above = two_tone_spectrum(t, v2, spacing, [low - 1, low, low + 1, low + 2])
         amplitude = (tone1 + tone2) / 2
         if abs(amplitude / amplitude_out - 1) < AMPLITUDE_TOLERANCE:
             return float(20 * np.log10(max(below, above) / amplitude)), float(amplitude), float(amplitude_in)
-        amplitude_in *= amplitude_out / amplitude
+        # Secant on the last two tries: in compression the plain ratio closes only part of the gap each time.
+        guess = amplitude_in * amplitude_out / amplitude
+        if previous is not None and amplitude != previous[1]:
+            slope = (amplitude - previous[1]) / (amplitude_in - previous[0])
+            secant = amplitude_in + (amplitude_out - amplitude) / slope
+            if slope > 0 and 0.5 * amplitude_in < secant < 2 * amplitude_in:
+                guess = secant
+        previous = (amplitude_in, amplitude)
+        amplitude_in = guess
     raise MeasureError(f"the tones did not reach {amplitude_out * 1e3:.0f} mV within {AMPLITUDE_TRIES} tries")
 
 
