@@ -2,6 +2,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 
+# numpy's BLAS starts a thread a core, which on a loaded machine costs many times the CPU that it saves, so every
+# Python step that make starts (tests, post scripts, the model bench) runs on one thread.
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+export MKL_NUM_THREADS := 1
+
 # MAIN JOB
 all: netlists layout
 	$(SIGNOFF) sim signoff/biquad.toml f0 --corner typ --samples 0
