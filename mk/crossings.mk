@@ -2,7 +2,7 @@
 crossings_default_goal := $(.DEFAULT_GOAL)
 
 CROSSINGS_BUILD   := build/crossings
-CROSSINGS_CORNERS := ss_hot ff_cold ff_hot_low_supply ss_low_rc ff_high_rc
+CROSSINGS_CORNERS := ss_hot ff_cold ff_hot_low_supply ss_low_rc ff_high_rc fs_hot sf_cold
 # Every analog bench of biquad.toml. ctrl_sim is left out: an RTL simulation has no analog corner.
 CROSSINGS_BENCHES := function cm f0 q kick cmfb_pm hd3 wake idd ipd noise offset headroom cm_cross cell_phase qlin
 
@@ -10,7 +10,7 @@ CROSSINGS_BENCHES := function cm f0 q kick cmfb_pm hd3 wake idd ipd noise offset
 
 # Each bench once at each crossing, outside CI. The configuration adds biquad.toml's other benches to the
 # crossings, and each run's printout is kept for doc/crossings.md, failures too. Each crossing has its own copy of
-# the configuration under its own name, so that the five crossings run side by side in folders of their own.
+# the configuration under its own name, so that the crossings run side by side in folders of their own.
 crossings: netlists layout
 	mkdir -p $(CROSSINGS_BUILD)
 	@for corner in $(CROSSINGS_CORNERS); do \

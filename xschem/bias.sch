@@ -23,17 +23,34 @@ T {vbq to vss in power-down} 2275 935 0 0 0.2 0.2 {}
 T {CM REFERENCE} 2740 -110 0 0 0.4 0.4 {}
 T {5 uA from vbr} 2975 -25 0 0 0.2 0.2 {}
 T {nfet_01v8 diode at 5 uA drives the
-lvt follower} 2975 215 0 0 0.2 0.2 {}
+lvt follower, its width sets the CM level} 2975 215 0 0 0.2 0.2 {}
 T {g1 to vss in power-down} 2975 455 0 0 0.2 0.2 {}
-T {vs sits about 0.25 V up, the Vt step
-stands for the tail's Vdsat and margin} 3675 215 0 0 0.2 0.2 {}
-T {sinks the follower's and XLR's current} 3675 515 0 0 0.2 0.2 {}
+T {wide, so it runs in weak inversion on
+the vbp replica's current, and vs sits
+about 0.25 V up for the tail's Vdsat
+and margin} 3675 215 0 0 0.2 0.2 {}
+T {sinks XLR's 12 uA, a cell tail} 3675 515 0 0 0.2 0.2 {}
 T {12 uA into XLR} 4375 -25 0 0 0.2 0.2 {}
 T {lvt diode at the cell pair's density
 stacks the pair's Vgs on vs} 4375 215 0 0 0.2 0.2 {}
 T {vcmref to vss in power-down} 5075 215 0 0 0.2 0.2 {}
 T {nrd and nrs use the model's default of 0.14 / W,
 not the symbol's 0.29 / W.} -540 30 0 0 0.2 0.2 {}
+T {VBP REPLICA} 5660 -110 0 0 0.4 0.4 {}
+T {pfet diode near XRP's density, so vx
+sits where vbp does, 7 uA at typical} 5915 -25 0 0 0.2 0.2 {}
+T {with XTX sets the replica current
+from vx} 5915 215 0 0 0.2 0.2 {}
+T {triode on pdb: its share of the load
+follows the nfet corner and temperature,
+and it opens the branch in power-down} 5915 455 0 0 0.2 0.2 {}
+T {vx to vdd in power-down} 6615 -25 0 0 0.2 0.2 {}
+T {copy of the replica current} 7315 -25 0 0 0.2 0.2 {}
+T {diode for XKX, weak inversion} 7315 215 0 0 0.2 0.2 {}
+T {nx to vss in power-down} 7315 455 0 0 0.2 0.2 {}
+T {sinks the follower's current, which
+rises with vbp and so pulls vs down
+where the CMFB replica pair has room} 8015 215 0 0 0.2 0.2 {}
 N 20 -50 20 -30 {lab=iref}
 N -40 0 -20 0 {lab=pdb}
 N 20 30 20 50 {lab=vbn}
@@ -114,6 +131,37 @@ N 4920 190 4920 210 {lab=vcmref}
 N 4860 240 4880 240 {lab=pd}
 N 4920 270 4920 290 {lab=vss}
 N 4920 240 5020 240 {lab=vss}
+N 5760 -50 5760 -30 {lab=vdd}
+N 5700 0 5720 0 {lab=vx}
+N 5760 30 5760 50 {lab=vx}
+N 5760 0 5860 0 {lab=vdd}
+N 5750 240 5770 240 {lab=vx}
+N 5830 240 5850 240 {lab=rx}
+N 5800 200 5800 220 {lab=vss}
+N 5760 430 5760 450 {lab=rx}
+N 5700 480 5720 480 {lab=pdb}
+N 5760 510 5760 530 {lab=vss}
+N 5760 480 5860 480 {lab=vss}
+N 6460 -50 6460 -30 {lab=vdd}
+N 6400 0 6420 0 {lab=pdb}
+N 6460 30 6460 50 {lab=vx}
+N 6460 0 6560 0 {lab=vdd}
+N 7160 -50 7160 -30 {lab=vdd}
+N 7100 0 7120 0 {lab=vx}
+N 7160 30 7160 50 {lab=nx}
+N 7160 0 7260 0 {lab=vdd}
+N 7160 190 7160 210 {lab=nx}
+N 7100 240 7120 240 {lab=nx}
+N 7160 270 7160 290 {lab=vss}
+N 7160 240 7260 240 {lab=vss}
+N 7160 430 7160 450 {lab=nx}
+N 7100 480 7120 480 {lab=pd}
+N 7160 510 7160 530 {lab=vss}
+N 7160 480 7260 480 {lab=vss}
+N 7860 190 7860 210 {lab=vs}
+N 7800 240 7820 240 {lab=nx}
+N 7860 270 7860 290 {lab=vss}
+N 7860 240 7960 240 {lab=vss}
 C {devices/iopin.sym} -520 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -520 -270 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -520 -240 0 0 {name=p3 lab=iref}
@@ -346,8 +394,8 @@ C {devices/lab_pin.sym} 2760 0 0 0 {name=l50 lab=vbr}
 C {devices/lab_pin.sym} 2820 50 0 1 {name=l51 lab=g1}
 C {devices/lab_pin.sym} 2920 0 0 1 {name=l52 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 240 0 0 {name=MV
-W=2.5
-L=4
+W=2.6
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -380,8 +428,8 @@ C {devices/lab_pin.sym} 2760 480 0 0 {name=l58 lab=pd}
 C {devices/lab_pin.sym} 2820 530 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 2920 480 0 1 {name=l60 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 240 0 0 {name=FV
-W=10
-L=1
+W=30
+L=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -397,7 +445,7 @@ C {devices/lab_pin.sym} 3460 240 0 0 {name=l62 lab=g1}
 C {devices/lab_pin.sym} 3520 290 0 1 {name=l63 lab=vs}
 C {devices/lab_pin.sym} 3620 240 0 1 {name=l64 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 540 0 0 {name=KV
-W=25.5
+W=18
 L=2.5
 nf=1
 mult=1
@@ -464,3 +512,131 @@ C {devices/lab_pin.sym} 4920 190 0 1 {name=l77 lab=vcmref}
 C {devices/lab_pin.sym} 4860 240 0 0 {name=l78 lab=pd}
 C {devices/lab_pin.sym} 4920 290 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 5020 240 0 1 {name=l80 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 5740 0 0 0 {name=PX
+W=13.4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 5760 -50 0 1 {name=l81 lab=vdd}
+C {devices/lab_pin.sym} 5700 0 0 0 {name=l82 lab=vx}
+C {devices/lab_pin.sym} 5760 50 0 1 {name=l83 lab=vx}
+C {devices/lab_pin.sym} 5860 0 0 1 {name=l84 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 5800 240 1 0 {name=RX
+W=0.35
+L=35
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 5750 240 0 0 {name=l85 lab=vx}
+C {devices/lab_pin.sym} 5850 240 0 1 {name=l86 lab=rx}
+C {devices/lab_pin.sym} 5800 200 0 1 {name=l87 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5740 480 0 0 {name=TX
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 5760 430 0 1 {name=l88 lab=rx}
+C {devices/lab_pin.sym} 5700 480 0 0 {name=l89 lab=pdb}
+C {devices/lab_pin.sym} 5760 530 0 1 {name=l90 lab=vss}
+C {devices/lab_pin.sym} 5860 480 0 1 {name=l91 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 6440 0 0 0 {name=UX
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 6460 -50 0 1 {name=l92 lab=vdd}
+C {devices/lab_pin.sym} 6400 0 0 0 {name=l93 lab=pdb}
+C {devices/lab_pin.sym} 6460 50 0 1 {name=l94 lab=vx}
+C {devices/lab_pin.sym} 6560 0 0 1 {name=l95 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 7140 0 0 0 {name=MX
+W=13.4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 7160 -50 0 1 {name=l96 lab=vdd}
+C {devices/lab_pin.sym} 7100 0 0 0 {name=l97 lab=vx}
+C {devices/lab_pin.sym} 7160 50 0 1 {name=l98 lab=nx}
+C {devices/lab_pin.sym} 7260 0 0 1 {name=l99 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 7140 240 0 0 {name=DX
+W=20
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 7160 190 0 1 {name=l100 lab=nx}
+C {devices/lab_pin.sym} 7100 240 0 0 {name=l101 lab=nx}
+C {devices/lab_pin.sym} 7160 290 0 1 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 7260 240 0 1 {name=l103 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 7140 480 0 0 {name=NX
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 7160 430 0 1 {name=l104 lab=nx}
+C {devices/lab_pin.sym} 7100 480 0 0 {name=l105 lab=pd}
+C {devices/lab_pin.sym} 7160 530 0 1 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 7260 480 0 1 {name=l107 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 7840 240 0 0 {name=KX
+W=20
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 7860 190 0 1 {name=l108 lab=vs}
+C {devices/lab_pin.sym} 7800 240 0 0 {name=l109 lab=nx}
+C {devices/lab_pin.sym} 7860 290 0 1 {name=l110 lab=vss}
+C {devices/lab_pin.sym} 7960 240 0 1 {name=l111 lab=vss}
