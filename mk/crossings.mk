@@ -4,7 +4,10 @@ crossings_default_goal := $(.DEFAULT_GOAL)
 CROSSINGS_BUILD   := build/crossings
 CROSSINGS_CORNERS := ss_hot ff_cold ff_hot_low_supply ss_low_rc ff_high_rc fs_hot sf_cold
 # Every analog bench of biquad.toml. ctrl_sim is left out: an RTL simulation has no analog corner.
-CROSSINGS_BENCHES := function cm f0 q kick cmfb_pm hd3 wake idd ipd noise offset headroom cm_cross cell_phase qlin
+CROSSINGS_BENCHES := function cm f0 q kick cmfb_pm hd3 wake idd ipd noise offset headroom cm_cross cell_phase qlin model
+empty :=
+space := $(empty) $(empty)
+comma := ,
 
 .PHONY: crossings
 
@@ -22,6 +25,7 @@ crossings: netlists layout
 		$(SIGNOFF) sim $(CROSSINGS_BUILD)/$$corner.toml $$bench --corner $$corner --samples 0 \
 			> $(CROSSINGS_BUILD)/$$bench.$$corner.log 2>&1 || echo "$$bench at $$corner: signoff sim exited $$?"; \
 	done ) & done; wait
-	$(PYTHON) scripts/crossings_table.py $(CROSSINGS_BUILD) $(CROSSINGS_BENCHES) > $(CROSSINGS_BUILD)/table.md
+	$(PYTHON) scripts/crossings_table.py $(CROSSINGS_BUILD) $(subst $(space),$(comma),$(CROSSINGS_CORNERS)) \
+		$(CROSSINGS_BENCHES) > $(CROSSINGS_BUILD)/table.md
 
 .DEFAULT_GOAL := $(crossings_default_goal)

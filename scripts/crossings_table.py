@@ -5,9 +5,6 @@ Each cell holds the figures that the bench printed at that crossing, or the erro
 import os
 import sys
 
-CORNERS = ["ss_hot", "ff_cold", "ff_hot_low_supply", "ss_low_rc", "ff_high_rc"]
-
-
 def cell(path, bench, corner):
     if not os.path.exists(path):
         return "not run"
@@ -17,13 +14,13 @@ def cell(path, bench, corner):
     return "no figure line (see the log)"
 
 
-def main(directory, benches):
-    print("| bench | " + " | ".join(CORNERS) + " |")
-    print("|---" * (len(CORNERS) + 1) + "|")
+def main(directory, corners, benches):
+    print("| bench | " + " | ".join(corners) + " |")
+    print("|---" * (len(corners) + 1) + "|")
     for bench in benches:
-        cells = [cell(os.path.join(directory, f"{bench}.{corner}.log"), bench, corner) for corner in CORNERS]
+        cells = [cell(os.path.join(directory, f"{bench}.{corner}.log"), bench, corner) for corner in corners]
         print(f"| {bench} | " + " | ".join(cells) + " |")
-    print_f0_spread(directory, SPREAD_CODE)
+    print_f0_spread(directory, corners, SPREAD_CODE)
 
 
 # F0 SPREAD
@@ -32,16 +29,16 @@ def main(directory, benches):
 SPREAD_CODE = 4
 
 
-def print_f0_spread(directory, code):
+def print_f0_spread(directory, corners, code):
     name = f"f0_code{code}_mhz"
     values = {}
-    for corner in CORNERS:
+    for corner in corners:
         path = os.path.join(directory, f"f0.{corner}.log")
         text = open(path).read() if os.path.exists(path) else ""
         for item in text.replace(",", " ").split():
             if item.startswith(name + "="):
                 values[corner] = float(item.split("=", 1)[1])
-    missing = [corner for corner in CORNERS if corner not in values]
+    missing = [corner for corner in corners if corner not in values]
     if missing:
         print(f"\nf0 spread at code {code}: no figure at {', '.join(missing)}")
         return
@@ -50,4 +47,4 @@ def print_f0_spread(directory, code):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2:])
+    main(sys.argv[1], sys.argv[2].split(","), sys.argv[3:])
