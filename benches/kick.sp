@@ -1,10 +1,13 @@
-kick: kicked tank, envelope ratio, stop time and step scaled to the code
+kick: kicked tank at each Q code in turn, envelope ratio, stop time and step scaled to the code
 .include ../spice/biquad.spice
 .include fixture/common.spice
 xdut vdd 0 inp inn outp outn iref en fc0 fc1 fc2 qc0 qc1 qc2 cmo1 cmo1 cmo2 cmo2 intp intn outp outn intp intn
 + biquad_core
-.param fcode=4 qcode=7
-.option method=trap noinit
+.param fcode=4 qcode=-1
+
+* Q CODES
+* qcode -1 runs every Q code in turn, and 0 to 7 runs that one alone.
+.csparam asked = {qcode}
 
 * INPUT AT ITS COMMON MODE
 ven ens 0 {vdd}
@@ -15,7 +18,7 @@ ein sn icm id 0 -0.5
 
 * KICK
 * A 2.5 ns differential charge into the integrator node at 5 ns, from the tank's own operating point, so that the
-* untrimmed offset stays out of the ringing. Its size is set after the ac run, with alter, so that the netlist is
+* untrimmed offset stays out of the ringing. Its size is set after each ac run, with alter, so that the netlist is
 * expanded once.
 ikick intn intp dc 0 pulse(0 0 5n 0.5n 0.5n 2n 1)
 .save v(outp) v(outn)
@@ -23,39 +26,60 @@ ikick intn intp dc 0 pulse(0 0 5n 0.5n 0.5n 2n 1)
 .control
 * One thread a run, since the runs of a bench already share the cores.
 set num_threads=1
+let supply = @vdd[dc]
+set supply = "$&supply"
 set wr_singlescale
 set wr_vecnames
-
-* F0 AND Q
-* Q is taken from the -3 dB width, so that the kick gives about 7 mV five cycles after it at any code.
-ac dec 200 0.5e6 100e6
-let mag = abs(v(outp) - v(outn))
-meas ac peak max mag
-let edge = peak / sqrt(2)
-meas ac lower when mag=edge rise=1
-meas ac upper when mag=edge fall=last
-let fring = sqrt(lower * upper)
-let quality = fring / (upper - lower)
-let kick = 0.007 * exp(5 * 3.14159 / quality)
-if kick > 0.3
-  let kick = 0.3
+set codes = ( 0 1 2 3 4 5 6 7 )
+if asked >= 0
+  let single = floor(asked)
+  set codes = ( "$&single" )
 end
-* Charge for a differential step of kick on 2.9 pF a side, in 2.5 ns. The tank carries about 3.5 pF a side, so the
-* step is about a fifth smaller, which the 7 mV aim allows for.
-let current = kick * 2.9e-12 / 2 / 2.5e-9
-let tstep = 1 / (30 * fring)
-let tstop = 5e-9 + 34 / fring
-echo "q_ac = $&quality"
-echo "kick_v = $&kick"
-set current = "$&current"
-set tstep = "$&tstep"
-set tstop = "$&tstop"
 
-* RINGING
-alter @ikick[pulse] = [ 0 $current 5n 0.5n 0.5n 2n 1 ]
-tran $tstep $tstop 0 $tstep
-let settled = v(outp)[0] - v(outn)[0]
-echo "$&settled" > baseline.txt
-wrdata kick.dat v(outp) v(outn)
+foreach code $codes
+  * CODE
+  * Set on the code sources with alter, which holds until the next code's alter.
+  foreach bit 0 1 2
+    let level = floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1))
+    let volts = $supply * level
+    alter vqc$bit dc = $&volts
+  end
+
+  * F0 AND KICK SIZE
+  * q_est is the -3 dB width of this sweep, which reads low at high Q (38 where the q bench gives 51). It only aims
+  * the kick at about 7 mV five cycles after it, and the measurement checks that range.
+  ac dec 200 0.5e6 100e6
+  let mag = abs(v(outp) - v(outn))
+  meas ac peak max mag
+  let edge = peak / sqrt(2)
+  meas ac lower when mag=edge rise=1
+  meas ac upper when mag=edge fall=last
+  let fring = sqrt(lower * upper)
+  let q_est = fring / (upper - lower)
+  let kick = 0.007 * exp(5 * 3.14159 / q_est)
+  if kick > 0.3
+    let kick = 0.3
+  end
+  * Charge for a differential step of kick on 2.9 pF a side, in 2.5 ns. The tank carries about 3.5 pF a side, so the
+  * step is about a fifth smaller, which the 7 mV aim allows for.
+  let current = kick * 2.9e-12 / 2 / 2.5e-9
+  let tstep = 1 / (30 * fring)
+  let tstop = 5e-9 + 34 / fring
+  echo "q_est = $&q_est"
+  echo "kick_v = $&kick"
+  set current = "$&current"
+  set tstep = "$&tstep"
+  set tstop = "$&tstop"
+
+  * RINGING
+  alter @ikick[pulse] = [ 0 $current 5n 0.5n 0.5n 2n 1 ]
+  tran $tstep $tstop 0 $tstep
+  let settled = v(outp)[0] - v(outn)[0]
+  echo "$&settled" > baseline_qc{$code}.txt
+  wrdata kick_qc{$code}.dat v(outp) v(outn)
+
+  * No vector of this code may be read at the next one, as a failed measure would leave it in place.
+  destroy all
+end
 .endc
 .end

@@ -6,8 +6,8 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure.table import (MeasureError, argument_parser, check_record, column, number_from_file, peak_between,
-                           read, run, zero_crossings)
+from measure.table import (MeasureError, argument_parser, check_record, code_records, column, number_from_file,
+                           peak_between, q_codes, read, run, zero_crossings)
 
 EARLY_CYCLES = (5, 10)
 LATE_CYCLES = (25, 30)
@@ -59,23 +59,32 @@ def env_ratio(t, vd, t_kick, f_hint=None):
     return late / early, early, f_ring
 
 
-def measure(argv):
-    parser = argument_parser("Envelope ratio of a kicked tank's ringing.")
-    parser.add_argument("file")
-    parser.add_argument("--t-kick", type=float, required=True, help="kick time, s")
-    parser.add_argument("--f-hint", type=float, default=None, help="expected ringing frequency, Hz (a check)")
-    parser.add_argument("--baseline-file", default=None, help="file holding the settled differential output, V")
-    args = parser.parse_args(argv)
-    table = read(args.file, min_rows=4)
-    t = column(table, "time", args.file, complex_needed=False)
-    vd = column(table, "outp", args.file, False) - column(table, "outn", args.file, False)
-    if args.baseline_file:
-        vd = vd - number_from_file(args.baseline_file)
+def record_figures(path, baseline_path, t_kick, f_hint=None):
+    """Figures of one kick record, less the settled differential output that baseline_path holds."""
+    table = read(path, min_rows=4)
+    t = column(table, "time", path, complex_needed=False)
+    vd = column(table, "outp", path, False) - column(table, "outn", path, False) - number_from_file(baseline_path)
     try:
-        ratio, early, f_ring = env_ratio(t, vd, args.t_kick, args.f_hint)
+        ratio, early, f_ring = env_ratio(t, vd, t_kick, f_hint)
     except MeasureError as error:
-        raise MeasureError(f"{args.file}: {error}") from None
+        raise MeasureError(f"{path}: {error}") from None
     return [("env_ratio", ratio), ("env_early_mv", 1e3 * early), ("f_ring_mhz", f_ring / 1e6)]
+
+
+def measure(argv):
+    parser = argument_parser("Envelope ratio of a kicked tank's ringing, for each Q code of a run.")
+    parser.add_argument("directory", help="run folder holding kick_qcN.dat and baseline_qcN.txt")
+    parser.add_argument("--t-kick", type=float, required=True, help="kick time, s")
+    parser.add_argument("--qcode", required=True, help="the run's Q code, or 'all' for every code")
+    parser.add_argument("--f-hint", type=float, default=None, help="expected ringing frequency, Hz (a check)")
+    args = parser.parse_args(argv)
+    codes = q_codes(args.qcode)
+    kicks = code_records(args.directory, "kick", codes)
+    baselines = code_records(args.directory, "baseline", codes, suffix=".txt")
+    figures = []
+    for code in codes:
+        figures += record_figures(kicks[code], baselines[code], args.t_kick, args.f_hint)
+    return figures
 
 
 def main(argv=None):

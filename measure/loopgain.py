@@ -6,9 +6,10 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure.table import MeasureError, argument_parser, column, read, run
+from measure.table import MeasureError, argument_parser, code_records, column, q_codes, read, run
 
 LOW_PHASE_LIMIT_DEG = 90.0     # T at the lowest frequency must lie within this of positive real
+OTAS = (1, 2)
 
 
 # Tian et al., "Striving for small-signal stability", IEEE Circuits and Devices Magazine, 2001.
@@ -54,20 +55,32 @@ def probe_run(path):
             column(table, "iv", path, complex_needed=True))
 
 
-def measure(argv):
-    parser = argument_parser("Loop gain, unity-gain frequency and phase margin by Tian's method.")
-    parser.add_argument("file_v", help="run with the probe's voltage source ac 1")
-    parser.add_argument("file_i", help="run with the probe's current source ac 1")
-    args = parser.parse_args(argv)
-    freq, vx1, iv1 = probe_run(args.file_v)
-    freq2, vx2, iv2 = probe_run(args.file_i)
+def pair_figures(path_v, path_i):
+    """dc gain, unity-gain frequency and phase margin from one loop's two probe runs."""
+    freq, vx1, iv1 = probe_run(path_v)
+    freq2, vx2, iv2 = probe_run(path_i)
     if len(freq) != len(freq2) or not np.allclose(freq, freq2, rtol=1e-6, atol=0):
-        raise MeasureError(f"{args.file_v} and {args.file_i} are not on the same frequencies")
+        raise MeasureError(f"{path_v} and {path_i} are not on the same frequencies")
     try:
         dc_db, ugf, pm = margins(freq, tian_loop_gain(vx1, iv1, vx2, iv2))
     except MeasureError as error:
-        raise MeasureError(f"{args.file_v}, {args.file_i}: {error}") from None
+        raise MeasureError(f"{path_v}, {path_i}: {error}") from None
     return [("dc_gain_db", dc_db), ("ugf_mhz", ugf / 1e6), ("pm_deg", pm)]
+
+
+def measure(argv):
+    parser = argument_parser("Loop gain, unity-gain frequency and phase margin of both OTAs' CM loops by Tian's "
+                             "method, for each Q code of a run.")
+    parser.add_argument("directory", help="run folder holding otaN_v_qcM.dat and otaN_i_qcM.dat")
+    parser.add_argument("--qcode", required=True, help="the run's Q code, or 'all' for every code")
+    args = parser.parse_args(argv)
+    codes = q_codes(args.qcode)
+    runs = {(ota, kind): code_records(args.directory, f"ota{ota}_{kind}", codes) for ota in OTAS for kind in "vi"}
+    figures = []
+    for code in codes:
+        for ota in OTAS:
+            figures += pair_figures(runs[ota, "v"][code], runs[ota, "i"][code])
+    return figures
 
 
 def main(argv=None):

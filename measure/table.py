@@ -1,3 +1,4 @@
+import os
 import sys
 
 import numpy as np
@@ -161,6 +162,38 @@ def frequency_argument(parser):
 
 def frequency_from(args):
     return args.f0 if args.f0 is not None else number_from_file(args.f0_file)
+
+
+# RUN FOLDERS
+
+Q_CODES = range(0, 8)
+
+
+def q_codes(text):
+    """The Q codes that a run was given: one code as the run states it ("7" or "7.0"), or every code for "all" or
+    -1, which the decks take as every code."""
+    try:
+        value = -1.0 if text == "all" else float(text)
+    except ValueError:
+        value = None
+    if value == -1:
+        return list(Q_CODES)
+    if value is None or not value.is_integer() or int(value) not in Q_CODES:
+        raise MeasureError(f"Q code {text!r} is neither a code {Q_CODES[0]} to {Q_CODES[-1]} nor 'all'")
+    return [int(value)]
+
+
+def code_records(directory, stem, codes, suffix=".dat"):
+    """{code: path} of the record of each Q code that the run was given. Every one must be there, and no other."""
+    present = {code for code in Q_CODES if os.path.exists(os.path.join(directory, f"{stem}_qc{code}{suffix}"))}
+    missing = [code for code in codes if code not in present]
+    if missing:
+        raise MeasureError(f"{directory} holds no {stem}_qc*{suffix} record for Q code(s) {missing}")
+    extra = sorted(present - set(codes))
+    if extra:
+        raise MeasureError(f"{directory} holds {stem}_qc*{suffix} records for Q code(s) {extra}, which the run was "
+                           f"not given (given: {codes})")
+    return {code: os.path.join(directory, f"{stem}_qc{code}{suffix}") for code in codes}
 
 
 # SHARED SIGNAL HELPERS

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -21,6 +22,29 @@ def figures(stdout):
         assert name not in values, f"figure {name} printed twice"
         values[name] = float(value)
     return values
+
+
+def figure_list(stdout):
+    """[(name, value)] from `name = number` lines, in order; a name may come back, once for each record."""
+    found = []
+    for line in stdout.strip().splitlines():
+        assert FIGURE_LINE.match(line), f"not a figure line: {line!r}"
+        name, value = line.split(" = ")
+        found.append((name, float(value)))
+    return found
+
+
+def run_folder(path, copies=None, texts=None):
+    """A run folder at path holding copies of files ({name: source}) and small texts ({name: text}). A source that
+    does not exist is left out, as a record that a run never wrote."""
+    os.makedirs(path, exist_ok=True)
+    for name, source in (copies or {}).items():
+        if os.path.exists(source):
+            shutil.copyfile(source, os.path.join(path, name))
+    for name, text in (texts or {}).items():
+        with open(os.path.join(path, name), "w") as handle:
+            handle.write(text)
+    return str(path)
 
 
 def run_main(main, argv, capsys):

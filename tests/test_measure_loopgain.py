@@ -1,10 +1,12 @@
+import os
+
 import numpy as np
 import pytest
 
 from measure import loopgain
 from measure.loopgain import margins, tian_loop_gain
 from measure.table import MeasureError, read
-from test_measure_common import assert_failed, case, figures, run_command, run_main
+from test_measure_common import assert_failed, case, figure_list, run_command, run_folder, run_main
 
 
 def known_unilateral(freq):
@@ -63,32 +65,91 @@ def test_two_pole_loop_with_known_margin(pm_true):
     assert got_pm == pytest.approx(pm_true, abs=1.0)
 
 
-def test_command_line_on_the_recorded_probe():
-    code, out, err = run_command("loopgain.py", case("tian_unilateral_v.dat"), case("tian_unilateral_i.dat"))
+# RUN FOLDERS
+# Each Q code holds the unilateral loop (34.44 deg) at one OTA and the bilateral one (26.16 deg) at the other,
+# swapped from code to code, so that a record read for the wrong code or OTA shows.
+
+PM_DEG = {"tian_unilateral": 34.44, "tian_bilateral": 26.16}
+
+
+def loops(code):
+    return ("tian_unilateral", "tian_bilateral") if code % 2 == 0 else ("tian_bilateral", "tian_unilateral")
+
+
+def probe_folder(path, codes, replace=None):
+    """A run folder of probe records; replace maps a record's name to another source file."""
+    copies = {}
+    for code in codes:
+        for ota, name in zip((1, 2), loops(code)):
+            for kind in "vi":
+                copies[f"ota{ota}_{kind}_qc{code}.dat"] = case(f"{name}_{kind}.dat")
+    copies.update(replace or {})
+    return run_folder(path, copies)
+
+
+def test_every_q_code_in_order(tmp_path, capsys):
+    folder = probe_folder(tmp_path, range(8))
+    code, out, err = run_main(loopgain.main, [folder, "--qcode", "all"], capsys)
     assert code == 0, err
-    values = figures(out)
-    assert list(values) == ["dc_gain_db", "ugf_mhz", "pm_deg"]
+    found = figure_list(out)
+    assert [name for name, _ in found] == ["dc_gain_db", "ugf_mhz", "pm_deg"] * 16
+    expected = [PM_DEG[name] for code in range(8) for name in loops(code)]
+    assert [value for name, value in found if name == "pm_deg"] == pytest.approx(expected, abs=0.05)
+
+
+def test_command_line_on_the_recorded_probe(tmp_path):
+    folder = probe_folder(tmp_path, [4])
+    code, out, err = run_command("loopgain.py", folder, "--qcode", "4.0")
+    assert code == 0, err
+    found = figure_list(out)
+    assert [name for name, _ in found] == ["dc_gain_db", "ugf_mhz", "pm_deg"] * 2
+    values = dict(found[:3])
     assert values["dc_gain_db"] == pytest.approx(50.457, abs=0.01)
     assert values["ugf_mhz"] == pytest.approx(22.134, rel=0.02)
     assert values["pm_deg"] == pytest.approx(34.44, abs=1.0)
 
 
-def test_runs_swapped_give_no_figure(capsys):
-    """The two files in the wrong order: T is then nowhere near a negative-feedback loop's."""
-    code, out, err = run_main(loopgain.main, [case("tian_unilateral_i.dat"), case("tian_unilateral_v.dat")], capsys)
+@pytest.mark.parametrize("missing", ["ota1_v_qc3.dat", "ota2_i_qc7.dat"])
+def test_a_missing_record_fails(tmp_path, missing, capsys):
+    folder = probe_folder(tmp_path, range(8))
+    os.remove(os.path.join(folder, missing))
+    code, out, err = run_main(loopgain.main, [folder, "--qcode", "all"], capsys)
     assert_failed(code, out, err)
+    assert "Q code(s) [" + missing[-5] + "]" in err
+
+
+def test_a_given_code_fails_without_its_record(tmp_path, capsys):
+    folder = probe_folder(tmp_path, [0, 7])
+    assert_failed(*run_main(loopgain.main, [folder, "--qcode", "3"], capsys))
+
+
+def test_records_of_codes_not_given_fail(tmp_path, capsys):
+    folder = probe_folder(tmp_path, range(8))
+    code, out, err = run_main(loopgain.main, [folder, "--qcode", "0"], capsys)
+    assert_failed(code, out, err)
+    assert "not given" in err
+
+
+def test_runs_swapped_give_no_figure(tmp_path, capsys):
+    """The two runs in the wrong order: T is then nowhere near a negative-feedback loop's."""
+    folder = probe_folder(tmp_path, [2], {"ota1_v_qc2.dat": case("tian_unilateral_i.dat"),
+                                          "ota1_i_qc2.dat": case("tian_unilateral_v.dat")})
+    assert_failed(*run_main(loopgain.main, [folder, "--qcode", "2"], capsys))
 
 
 @pytest.mark.parametrize("name, message", [("no_crossing", "never falls to 0 dB"),
                                            ("low_gain", "below 0 dB")])
-def test_loops_without_a_crossing_fail(name, message, capsys):
-    code, out, err = run_main(loopgain.main, [case("loop", f"{name}_v.dat"), case("loop", f"{name}_i.dat")], capsys)
+def test_loops_without_a_crossing_fail(tmp_path, name, message, capsys):
+    folder = probe_folder(tmp_path, [5], {"ota2_v_qc5.dat": case("loop", f"{name}_v.dat"),
+                                          "ota2_i_qc5.dat": case("loop", f"{name}_i.dat")})
+    code, out, err = run_main(loopgain.main, [folder, "--qcode", "5"], capsys)
     assert_failed(code, out, err)
     assert message in err
 
 
-def test_runs_on_different_frequencies_fail(capsys):
-    code, out, err = run_main(loopgain.main, [case("tian_unilateral_v.dat"), case("tian_bilateral_i.dat")], capsys)
+def test_runs_on_different_frequencies_fail(tmp_path, capsys):
+    folder = probe_folder(tmp_path, [1], {"ota1_i_qc1.dat": case("tian_unilateral_i.dat")})
+    code, out, err = run_main(loopgain.main, [folder, "--qcode", "1"], capsys)
     assert_failed(code, out, err)
     assert "same frequencies" in err
 

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from measure import f0q, hd3, kick, loopgain, settle
-from measure.table import MeasureError, read, zero_crossings
-from test_measure_common import assert_failed, case, run_command, run_main
+from measure.table import MeasureError, code_records, q_codes, read, zero_crossings
+from test_measure_common import assert_failed, case, run_command, run_folder, run_main
 
 
 def test_ac_file_written_by_ngspice():
@@ -88,23 +88,55 @@ def test_zero_crossings_direction_and_place():
     assert len(zero_crossings(t, v)) == 4
 
 
+@pytest.mark.parametrize("given, codes", [("all", list(range(8))), ("-1", list(range(8))), ("-1.0", list(range(8))),
+                                          ("0", [0]), ("7.0", [7]), ("3", [3])])
+def test_q_codes_of_a_run(given, codes):
+    assert q_codes(given) == codes
+
+
+@pytest.mark.parametrize("given", ["8", "-2", "2.5", "", "all codes", "nan", "inf"])
+def test_q_codes_refuse_anything_else(given):
+    with pytest.raises(MeasureError):
+        q_codes(given)
+
+
+def test_code_records_name_what_is_missing(tmp_path):
+    folder = run_folder(tmp_path, texts={f"kick_qc{code}.dat": "" for code in (0, 1, 2, 4, 5, 7)})
+    with pytest.raises(MeasureError, match=r"Q code\(s\) \[3, 6\]"):
+        code_records(folder, "kick", q_codes("all"))
+    assert code_records(folder, "kick", [0, 1, 2, 4, 5, 7])[4].endswith("kick_qc4.dat")
+
+
 # Every command line on a bad file: non-zero exit, `error:` on stderr, nothing on stdout.
 
 KINDS = ["garbage.dat", "truncated.dat", "empty.dat", "no_such_file.dat"]
+
+
+def kick_folder(path, folder):
+    """A run folder whose one kick record is path; a path that does not exist leaves the record out."""
+    return run_folder(folder, {"kick_qc0.dat": path}, {"baseline_qc0.txt": "0\n"})
+
+
+def probe_folder(path, folder, kind):
+    copies = {f"ota{ota}_{each}_qc0.dat": case(f"tian_unilateral_{each}.dat") for ota in (1, 2) for each in "vi"}
+    copies[f"ota2_{kind}_qc0.dat"] = path
+    return run_folder(folder, copies)
+
+
 COMMANDS = {
-    "hd3": (hd3.main, lambda path: [path, "--f0", "12.3e6"]),
-    "settle": (settle.main, lambda path: [path, "--t-enable", "1e-7", "--f0", "12.3e6"]),
-    "kick": (kick.main, lambda path: [path, "--t-kick", "2e-8"]),
-    "loopgain_v": (loopgain.main, lambda path: [path, case("tian_unilateral_i.dat")]),
-    "loopgain_i": (loopgain.main, lambda path: [case("tian_unilateral_v.dat"), path]),
+    "hd3": (hd3.main, lambda path, folder: [path, "--f0", "12.3e6"]),
+    "settle": (settle.main, lambda path, folder: [path, "--t-enable", "1e-7", "--f0", "12.3e6"]),
+    "kick": (kick.main, lambda path, folder: [kick_folder(path, folder), "--t-kick", "2e-8", "--qcode", "0"]),
+    "loopgain_v": (loopgain.main, lambda path, folder: [probe_folder(path, folder, "v"), "--qcode", "0"]),
+    "loopgain_i": (loopgain.main, lambda path, folder: [probe_folder(path, folder, "i"), "--qcode", "0"]),
 }
 
 
 @pytest.mark.parametrize("kind", KINDS)
 @pytest.mark.parametrize("command", sorted(COMMANDS))
-def test_command_fails_on_bad_file(command, kind, capsys):
+def test_command_fails_on_bad_file(command, kind, tmp_path, capsys):
     main, argv = COMMANDS[command]
-    assert_failed(*run_main(main, argv(case("bad", kind)), capsys))
+    assert_failed(*run_main(main, argv(case("bad", kind), tmp_path), capsys))
 
 
 @pytest.mark.parametrize("directory", ["f0_truncated", "f0_missing", "no_such_directory"])
@@ -123,8 +155,8 @@ def test_usage_error_is_an_error_line(capsys):
 @pytest.mark.parametrize("script, args", [
     ("hd3.py", [case("bad", "garbage.dat"), "--f0", "12.3e6"]),
     ("settle.py", [case("bad", "truncated.dat"), "--t-enable", "1e-7", "--f0", "12.3e6"]),
-    ("kick.py", [case("bad", "empty.dat"), "--t-kick", "2e-8"]),
-    ("loopgain.py", [case("bad", "no_such_file.dat"), case("tian_unilateral_i.dat")]),
+    ("kick.py", [case("bad"), "--t-kick", "2e-8", "--qcode", "0"]),
+    ("loopgain.py", [case("bad"), "--qcode", "all"]),
     ("f0q.py", ["f0", case("bad", "f0_truncated")]),
 ])
 def test_command_line_process_fails(script, args):
