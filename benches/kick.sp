@@ -18,8 +18,7 @@ ein sn icm id 0 -0.5
 
 * KICK
 * A 2.5 ns differential charge into the integrator node at 5 ns, from the tank's own operating point, so that the
-* untrimmed offset stays out of the ringing. Its size is set after each ac run, with alter, so that the netlist is
-* expanded once.
+* untrimmed offset stays out of the ringing. Its size is set with alter at each code, from that code's ac run.
 ikick intn intp dc 0 pulse(0 0 5n 0.5n 0.5n 2n 1)
 .save v(outp) v(outn)
 
@@ -36,6 +35,10 @@ if asked >= 0
   set codes = ( "$&single" )
 end
 
+* KICK SIZE AT EACH CODE
+set currents = ( )
+set steps = ( )
+set stops = ( )
 foreach code $codes
   * CODE
   * Set on the code sources with alter, which holds until the next code's alter.
@@ -67,18 +70,32 @@ foreach code $codes
   let tstop = 5e-9 + 34 / fring
   echo "q_est = $&q_est"
   echo "kick_v = $&kick"
-  set current = "$&current"
-  set tstep = "$&tstep"
-  set tstop = "$&tstop"
+  set currents = ( $currents "$&current" )
+  set steps = ( $steps "$&tstep" )
+  set stops = ( $stops "$&tstop" )
 
-  * RINGING
-  alter @ikick[pulse] = [ 0 $current 5n 0.5n 0.5n 2n 1 ]
-  tran $tstep $tstop 0 $tstep
+  * No vector of this code may be read at the next one, as a failed measure would leave it in place.
+  destroy all
+end
+
+* RINGING AT EACH CODE
+* A transient straight after an ac run needed more iterations and about a third more time, so the netlist is read
+* again once, by reset, before the transients, and each code is set again.
+reset
+set index = 1
+foreach code $codes
+  foreach bit 0 1 2
+    let level = floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1))
+    let volts = $supply * level
+    alter vqc$bit dc = $&volts
+  end
+  alter @ikick[pulse] = [ 0 $currents[$index] 5n 0.5n 0.5n 2n 1 ]
+  tran $steps[$index] $stops[$index] 0 $steps[$index]
   let settled = v(outp)[0] - v(outn)[0]
   echo "$&settled" > baseline_qc{$code}.txt
   wrdata kick_qc{$code}.dat v(outp) v(outn)
-
-  * No vector of this code may be read at the next one, as a failed measure would leave it in place.
+  let index = $index + 1
+  set index = "$&index"
   destroy all
 end
 .endc
