@@ -35,15 +35,23 @@ ein sn icm t1 icm -1
 .control
 * One thread a run, since the runs of a bench already share the cores.
 set num_threads=1
+let supply = @vdd[dc]
+set supply = "$&supply"
 set wr_singlescale
 set wr_vecnames
 * The pairs compress alike at every code, so each code starts from the input that the last code needed over its ac
 * gain, and most codes then need one transient.
 set boost = 1
 foreach code 1 2 3 4 5 6 7
-  alterparam fcode = $code
-  alterparam atone = 0.1
-  reset
+  * CODE
+  * Set with alter for the op and ac runs, and with alterparam for the netlist that is read again before the
+  * transients.
+  foreach bit 0 1 2
+    let level = floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1))
+    let volts = $supply * level
+    alter vfc$bit dc = $&volts
+    alter @elg{$bit}[gain] = $&level
+  end
 
   * UNIT AND SLICE ON AT THIS CODE
   if $code = 1 | $code = 3 | $code = 5 | $code = 7
@@ -119,10 +127,15 @@ foreach code 1 2 3 4 5 6 7
   set tstop = "$&tstop"
   set tfrom = "$&tfrom"
   set tstep = "$&tstep"
-  alterparam ftone = $ftone
+
+  * A transient straight after an ac run needed more iterations and about a third more time, so the netlist is read
+  * again once here, by reset, and the tone is then set with alter for each run.
+  alterparam fcode = $code
+  reset
   repeat 3
-    alterparam atone = $atone
-    reset
+    let half = $atone / 2
+    set half = "$&half"
+    alter @vt1[sin] = [ 0 $half $ftone ]
     tran $tstep $tstop 0 $tstep
     let vd = v(outp) - v(outn)
     meas tran swing pp vd from=$tfrom to=$tstop

@@ -22,14 +22,26 @@ ein sn icm id 0 -0.5
 .control
 * One thread a run, since the runs of a bench already share the cores.
 set num_threads=1
+let supply = @vdd[dc]
+set supply = "$&supply"
 set wr_singlescale
 set wr_vecnames
 foreach frequency 1 4
   foreach quality 4 7
+    * CODES
+    * Set with alter for the op and ac runs, and with alterparam for the netlist that the kick's reset expands. The
+    * initial conditions act on the transient alone, so the op and ac runs need no reset of their own.
     alterparam fcode = $frequency
     alterparam qcode = $quality
-    alterparam kick = 0
-    reset
+    foreach bit 0 1 2
+      let level = floor($frequency / 2^$bit) - 2 * floor($frequency / 2^($bit + 1))
+      let volts = $supply * level
+      alter vfc$bit dc = $&volts
+      alter @elg{$bit}[gain] = $&level
+      let level = floor($quality / 2^$bit) - 2 * floor($quality / 2^($bit + 1))
+      let volts = $supply * level
+      alter vqc$bit dc = $&volts
+    end
 
     * OPERATING POINT
     op

@@ -19,6 +19,8 @@ ein sn icm t1 icm -1
 .control
 * One thread a run, since the runs of a bench already share the cores.
 set num_threads=1
+let supply = @vdd[dc]
+set supply = "$&supply"
 set wr_singlescale
 set wr_vecnames
 
@@ -30,22 +32,24 @@ meas ac fpeak when slope=0 fall=1
 meas ac gain max mag
 let atone = 0.2 / gain
 set atone = "$&atone"
-alterparam atone = $atone
 echo "$&fpeak" > f0.txt
 set ftone = "$&fpeak"
-alterparam ftone = $ftone
 
 * INPUT FOR 100 MV AT THE OUTPUT
 * The pairs compress at this level, so the input is corrected on the transient output until the output is within
-* 1% of 100 mV peak.
+* 1% of 100 mV peak. A transient straight after an ac run needed more iterations and about a third more time, so the
+* netlist is read again once, by reset, and the tone and the enable are then set with alter for each run.
 let tstop = 3e-6
 let tfrom = tstop - 20 / fpeak
 let tstep = 1 / (64 * fpeak)
 set tstop = "$&tstop"
 set tfrom = "$&tfrom"
 set tstep = "$&tstep"
+reset
 repeat 5
-  reset
+  let half = $atone / 2
+  set half = "$&half"
+  alter @vt1[sin] = [ 0 $half $ftone ]
   tran $tstep $tstop 0 $tstep
   let vd = v(outp) - v(outn)
   meas tran swing pp vd from=$tfrom to=$tstop
@@ -56,12 +60,10 @@ repeat 5
   let atone = $atone * 0.2 / swing
   echo "atone_v = $&atone"
   set atone = "$&atone"
-  alterparam atone = $atone
 end
 
 * WAKE FROM ENABLE
-alterparam enstart = 0
-reset
+alter @ven[pwl] = [ 0 0 200n 0 201n $supply ]
 tran $tstep 4.2e-6 0 $tstep
 wrdata wake.dat v(outp) v(outn)
 .endc
