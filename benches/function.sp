@@ -18,6 +18,9 @@ vt2 t2 t1 sin(0 {atone/2} {2*ftone})
 eip sp icm t2 icm 1
 ein sn icm t2 icm -1
 
+* SAVED NODES
+.save v(outp) v(outn)
+
 .control
 * One thread a run, since the runs of a bench already share the cores.
 set num_threads=1

@@ -9,6 +9,9 @@ ven ens 0 {vdd}
 vsp sp 0 0.9
 vsn sn 0 0.9
 
+* SAVED CURRENT
+.save i(vdd)
+
 .control
 * One thread a run, since the runs of a bench already share the cores.
 set num_threads=1

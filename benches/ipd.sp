@@ -9,6 +9,9 @@ ven ens 0 0
 vsp sp 0 0.9
 vsn sn 0 0.9
 
+* SAVED CURRENTS
+.save i(vdd) i(viref)
+
 .control
 * One thread a run, since the runs of a bench already share the cores.
 set num_threads=1

@@ -16,6 +16,9 @@ vt1 t1 icm dc 0 ac 1 sin(0 {atone/2} {ftone})
 eip sp icm t1 icm 1
 ein sn icm t1 icm -1
 
+* SAVED NODES
+.save v(outp) v(outn)
+
 .control
 * One thread a run, since the runs of a bench already share the cores.
 set num_threads=1
