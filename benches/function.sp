@@ -42,7 +42,9 @@ set ftone = "$&fpeak"
 alterparam ftone = $ftone
 alterparam enstart = 0
 reset
-tran 0.5n 4.5u 0 0.5n
+* Steps of 0.75 ns, about 75 a cycle at f0 and 38 at 2 f0. Against 0.5 ns, the ratio moved by 0.007 dB and the f0
+* tone by 0.13% at typ, slow and fast.
+tran 0.75n 4.5u 0 0.75n
 wrdata function.dat v(outp) v(outn)
 .endc
 .end
