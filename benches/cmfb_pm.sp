@@ -36,6 +36,8 @@ if asked >= 0
   set codes = ( "$&single" )
 end
 
+* The sweep stops at 100 MHz, well above every crossover (3 to 7 MHz), since the margin is read where the loop
+* gain first falls through 0 dB.
 foreach code $codes
   * CODE
   * Set on the code sources with alter, which holds until the next code's alter.
@@ -47,14 +49,14 @@ foreach code $codes
 
   * OTA1
   alter @vprobe1[acmag] = 1
-  ac dec 40 1e4 2e9
+  ac dec 40 1e4 1e8
   let vx = v(cmo1)
   let iv = i(vprobe1)
   wrdata ota1_v_qc{$code}.dat vx iv
 
   alter @vprobe1[acmag] = 0
   alter @iprobe1[acmag] = 1
-  ac dec 40 1e4 2e9
+  ac dec 40 1e4 1e8
   let vx = v(cmo1)
   let iv = i(vprobe1)
   wrdata ota1_i_qc{$code}.dat vx iv
@@ -62,14 +64,14 @@ foreach code $codes
   * OTA2
   alter @iprobe1[acmag] = 0
   alter @vprobe2[acmag] = 1
-  ac dec 40 1e4 2e9
+  ac dec 40 1e4 1e8
   let vx = v(cmo2)
   let iv = i(vprobe2)
   wrdata ota2_v_qc{$code}.dat vx iv
 
   alter @vprobe2[acmag] = 0
   alter @iprobe2[acmag] = 1
-  ac dec 40 1e4 2e9
+  ac dec 40 1e4 1e8
   let vx = v(cmo2)
   let iv = i(vprobe2)
   wrdata ota2_i_qc{$code}.dat vx iv
