@@ -18,6 +18,9 @@ vt2 t2 t1 sin(0 {atone/2} {2*ftone})
 eip sp icm t2 icm 1
 ein sn icm t2 icm -1
 
+* SAVED NODES
+.save v(outp) v(outn)
+
 .control
 * One thread a run, since the runs of a bench already share the cores.
 set num_threads=1
@@ -39,7 +42,9 @@ set ftone = "$&fpeak"
 alterparam ftone = $ftone
 alterparam enstart = 0
 reset
-tran 0.5n 4.5u 0 0.5n
+* Steps of 0.75 ns, about 75 a cycle at f0 and 38 at 2 f0. Against 0.5 ns, the ratio moved by 0.007 dB and the f0
+* tone by 0.13% at typ, slow and fast.
+tran 0.75n 4.5u 0 0.75n
 wrdata function.dat v(outp) v(outn)
 .endc
 .end
