@@ -4,6 +4,7 @@ kick: kicked tank at each Q code in turn, envelope ratio, stop time and step sca
 xdut vdd 0 inp inn outp outn iref en fc0 fc1 fc2 qc0 qc1 qc2 cmo1 cmo1 cmo2 cmo2 intp intn outp outn intp intn
 + biquad_core
 .param fcode=4 qcode=-1
+.option method=trap
 
 * Q CODES
 * qcode -1 runs every Q code in turn, and 0 to 7 runs that one alone.

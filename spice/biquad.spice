@@ -26,16 +26,16 @@ XNEGR2 vdd vss outp outn vbq vbr on0 on1 on2 onb0 onb1 onb2 qon0 qon1 qon2 qonb0
 * TANK CAPACITORS
 * MIM of about 3.2 pF a side on each node, which with the devices and the drawn OTA's wiring gives 4.36 MHz at
 * code 1 and 29.9 MHz at code 7 at typical.
-* C2 is smaller than C1 by the output load (a copy of the OTA input and 200 fF), so that both nodes carry the same
-* total and swing alike.
+* C2 is smaller than C1 by the output load (a copy of the OTA input, with its wiring, and 200 fF), so that both nodes
+* carry the same total and swing alike.
 XC1PA intp vss sky130_fd_pr__cap_mim_m3_1 W=28.09 L=28.09
 XC1PB intp vss sky130_fd_pr__cap_mim_m3_1 W=28.09 L=28.09
 XC1NA intn vss sky130_fd_pr__cap_mim_m3_1 W=28.09 L=28.09
 XC1NB intn vss sky130_fd_pr__cap_mim_m3_1 W=28.09 L=28.09
-XC2PA outp vss sky130_fd_pr__cap_mim_m3_1 W=27.16 L=27.16
-XC2PB outp vss sky130_fd_pr__cap_mim_m3_1 W=27.16 L=27.16
-XC2NA outn vss sky130_fd_pr__cap_mim_m3_1 W=27.16 L=27.16
-XC2NB outn vss sky130_fd_pr__cap_mim_m3_1 W=27.16 L=27.16
+XC2PA outp vss sky130_fd_pr__cap_mim_m3_1 W=26.83 L=26.83
+XC2PB outp vss sky130_fd_pr__cap_mim_m3_1 W=26.83 L=26.83
+XC2NA outn vss sky130_fd_pr__cap_mim_m3_1 W=26.83 L=26.83
+XC2NB outn vss sky130_fd_pr__cap_mim_m3_1 W=26.83 L=26.83
 
 * ESTIMATED WIRE LOADS
 * Ideal capacitors for the routing between blocks, until the rest is drawn and extracted. The OTA's own wiring,
