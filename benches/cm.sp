@@ -1,6 +1,7 @@
 cm: output common mode of each gyrator OTA at every code
 .include ../spice/biquad.spice
 .include fixture/common.spice
+.option klu
 xdut vdd 0 inp inn outp outn iref en fc0 fc1 fc2 qc0 qc1 qc2 biquad
 .param fcode=1 qcode=0
 

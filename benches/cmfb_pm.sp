@@ -1,6 +1,7 @@
 cmfb_pm: common-mode loop gain of each gyrator OTA by Tian's probe at the CMFB output, each Q code in turn
 .include ../spice/biquad.spice
 .include fixture/common.spice
+.option klu
 xdut vdd 0 inp inn outp outn iref en fc0 fc1 fc2 qc0 qc1 qc2 cmo1 vlg1 cmo2 vlg2 intp intn outp outn intp intn
 + biquad_core
 .param fcode=4 qcode=-1

@@ -1,6 +1,7 @@
 f0: centre frequency at every frequency code
 .include ../spice/biquad.spice
 .include fixture/common.spice
+.option klu
 xdut vdd 0 inp inn outp outn iref en fc0 fc1 fc2 qc0 qc1 qc2 biquad
 .param fcode=1 qcode=4
 

@@ -1,6 +1,7 @@
 headroom: tail and CMFB pair headroom at rest and at the crest of a 100 mV peak tone, every frequency code
 .include ../spice/biquad.spice
 .include fixture/common.spice
+.option klu
 xdut vdd 0 inp inn outp outn iref en fc0 fc1 fc2 qc0 qc1 qc2 biquad
 .param fcode=1 qcode=4
 .param ftone=4e6 atone=0.1

@@ -1,6 +1,7 @@
 ipd: supply and reference-input current with enable low, from a settled transient
 .include ../spice/biquad.spice
 .include fixture/common.spice
+.option klu
 xdut vdd 0 inp inn outp outn iref en fc0 fc1 fc2 qc0 qc1 qc2 biquad
 .param fcode=7 qcode=7
 

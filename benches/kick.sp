@@ -1,6 +1,7 @@
 kick: kicked tank at each Q code in turn, envelope ratio, stop time and step scaled to the code
 .include ../spice/biquad.spice
 .include fixture/common.spice
+.option klu
 xdut vdd 0 inp inn outp outn iref en fc0 fc1 fc2 qc0 qc1 qc2 cmo1 cmo1 cmo2 cmo2 intp intn outp outn intp intn
 + biquad_core
 .param fcode=4 qcode=-1

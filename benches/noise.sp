@@ -1,6 +1,7 @@
 noise: output noise over the -3 dB passband
 .include ../spice/biquad.spice
 .include fixture/common.spice
+* Sparse 1.3, not KLU as the other benches: KLU breaks .noise.
 xdut vdd 0 inp inn outp outn iref en fc0 fc1 fc2 qc0 qc1 qc2 biquad
 .param fcode=4 qcode=4
 

@@ -1,6 +1,7 @@
 q: Q with its sign at frequency codes 1, 4 and 7, every Q code
 .include ../spice/biquad.spice
 .include fixture/common.spice
+.option klu
 xdut vdd 0 inp inn outp outn iref en fc0 fc1 fc2 qc0 qc1 qc2 biquad
 .param fcode=4 qcode=0
 

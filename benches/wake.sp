@@ -1,6 +1,7 @@
 wake: settling of the output tone and common mode after enable rises
 .include ../spice/biquad.spice
 .include fixture/common.spice
+.option klu
 xdut vdd 0 inp inn outp outn iref en fc0 fc1 fc2 qc0 qc1 qc2 biquad
 .param fcode=4 qcode=4
 .param ftone=17e6 atone=0.1 enstart={vdd}
