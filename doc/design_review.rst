@@ -251,3 +251,80 @@ mode, and worked six cases by hand with no simulation. Each is answered below by
      - low
      - The port table states an input CM of 0.9 V; a lower input CM is not run.
      - Open. headroom runs at an input CM of 0.9 V.
+
+Findings of the review of the drawn OTA
+---------------------------------------
+
+A review of the circuit with its OTA drawn and extracted, with held-out runs that the project had not seen (the
+short benches at two crossings with NMOS and PMOS moved apart, kicks at 20 times the bench's amplitude, a
+frequency-code step while a tone runs). Each finding is answered below; the runs are named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - With NMOS fast and PMOS slow (fs, 85 C, 1.98 V, low R and C) the output CM read 1.005 to 1.026 V at every
+       code, outside cm_level, and at the locked corners it sat 40 to 70 mV above 0.9 V.
+     - high
+     - vcmref is the pair's Vgs on a threshold step whose follower runs on a copy of the CMFB's vbp line, so the
+       CM follows what the tails need and not the NMOS-PMOS skew (doc/notes.md).
+     - cm and headroom at typ, slow, fast and at the seven crossings of signoff/crossings.toml, which now hold
+       fs_hot and sf_cold with cm_level, cm_spread and the three headroom rows. CM_TABLE_FIGURES
+   * - F2
+     - In power-down the tank floats to 0.56 to 1.98 V, and at slow the output CM falls to 0.08 V after enable,
+       so the CM transient and not the tank sets the wake.
+     - medium
+     - Recorded in doc/notes.md and carried by the model's burst settling (start deck from power-down). The cure,
+       holding the tank near its CM in power-down, is later work.
+     - wake at every corner (row wake). The model bench reproduces the dip at slow: float 0.556 V, lowest CM
+       0.071 V, overshoot 1.054 V, against 0.556, 0.074 and 1.049 V on the transistors (doc/model.md).
+   * - F3
+     - CI took 220 min of CPU, about 110 of CI's 120 minutes on 2 cores.
+     - high
+     - decay and cmfb_pm run every Q code in one run; the benches read the netlist again only where needed,
+       save only what they read, skip the plain Newton iteration of each operating point, and use KLU where it
+       gives the same figures.
+     - CI_CPU_FIGURES
+   * - F4
+     - The layout fault's patch applied only with fuzz 2 and moved the second input device of every unit, not of
+       one as the README said.
+     - low
+     - The patch was regenerated against layout/ota.tcl, and the README describes it as it is.
+     - The ota configuration's fault run; `patch -p1 --dry-run` on a clean copy applies it with no fuzz.
+   * - F5
+     - The fixture's copy of the OTA input had the cells' degeneration at L 18.1 against L 10.
+     - low
+     - The copy takes the cell's sizes. The model bench then showed the copy still 71 fF a side lighter than
+       the extracted OTA's input (its wiring and CMFB replica gates), so that much was added to it and taken
+       off C2's MIM (doc/notes.md).
+     - The model bench's block results at typ: OTA input 105.6, 118.1 and 130.6 fF a side at fc 1, 4 and 7,
+       against 104.8, 117.9 and 130.9 fF for the fixture's load less its 200 fF.
+   * - F6
+     - Every run warned that npair was defined twice.
+     - low
+     - spice/biquad.spice no longer includes negr.spice, since signoff supplies the listed cells.
+     - Run logs: no redefinition warning.
+   * - F7
+     - The kick deck printed q_ac 38 at fast, fc 4, qc 7 where the q bench reads 51.
+     - low
+     - It is named q_est and its comment says that it is an estimate that only sizes the kick.
+     - kick at every corner.
+   * - F8
+     - cm_cross_peak's second and third attempts came from changes made for other rows.
+     - low
+     - A fourth attempt aimed at the row (longer CMFB replica tail, CM slice retuned) met it only with the CM at
+       the top code above 1.0 V. The row is out of reach with its analysis (doc/attempts/cm_cross_peak-4).
+     - cm_cross at slow on the extracted OTA: 0.164 as built, 0.080 to 0.134 over the attempt's settings.
+   * - F9
+     - A frequency-code step from 1 to 7 with a tone running throws the output CM 0.51 to 0.76 V off for 0.41 to
+       0.81 us.
+     - medium
+     - Open. A code-step bench and a statement of how long after a code change the output is usable are later
+       work, listed in signoff/pending.
+     - None yet.

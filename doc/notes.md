@@ -121,3 +121,36 @@ settle, so the CM transient and not the tank envelope sets the wake time at slow
 from the floated tank and carries this dip. The cure is to hold the tank near its CM in power-down, within the 2 uA
 of ipd, and to start the loads no later than the tails. It is left for later work, with wake under 0.5 us at every
 corner as the goal.
+
+## Output CM above 1 V with fast NMOS and slow PMOS
+
+At fs, 85 C, 1.98 V with low R and C the output CM of both OTAs read 1.005 to 1.026 V at every code, outside
+cm_level, and at the locked corners it sat 40 to 70 mV above 0.9 V. vcmref was the lvt pair's Vgs stacked on a
+threshold step between nfet_01v8 and nfet_01v8_lvt, and the step grew with supply and with fast NMOS, which is
+where the tails need least. At fs the pair's Vgs is 60 mV above ff, so vcmref rose to 0.998 V and left the tails
+with 172 to 180 mV of headroom where about 110 mV is needed. The CMFB's static error and the PMOS loads were not
+the cause. Where the CMFB's fixed-load line vbp is low (0.34 V at sf, 0 C), the CMFB replica pair runs at low Vds
+and needs more room than the cells, so that tail sets the headroom there.
+
+The follower of the threshold step now runs on a current that copies vbp: a pfet diode near the density of the
+CMFB's vbp diode, over res_high_po in series with a triode nfet on pdb, whose spreads cancel. Where vbp is low the
+follower's current falls, vs rises and the CM goes up. The CM at typical is 0.907 to 0.923 V, and 0.872 to
+0.964 V over the three corners and seven crossings, with at least 111 mV of rest headroom at each (signoff sim cm
+and headroom at each of the ten, on the schematic with the extracted OTA).
+
+## Output load lighter than a copy of the OTA input
+
+The model bench puts the extracted OTA's input capacitance at 105 to 131 fF a side, while the fixture's copy of
+the OTA input (the seven units' input devices) gave 34 to 60 fF. The drawn OTA's input wiring and its CMFB replica
+gates, about 71 fF a side at every code, were missing, so the benches read f0 about 0.9 % high, and C2 had been
+sized for the lighter load. The fixture now adds 71 fF a side to the copy, which then matches the extracted OTA's
+input within 1 fF, and each of C2's MIM squares went from 27.16 to 26.83 um, 71 fF less a side, so both tank
+nodes again carry the same total. f0 at code 4 moved by 0.3 % at typical.
+
+## Cross-loop peak rose with the centred CM
+
+cm_cross_peak read 0.144 at slow before the CM was centred and 0.164 after it. The peak follows the cell tails'
+gds at the top code, and the lower CM took about 10 mV of their headroom at slow. One attempt aimed at the row (a
+longer CMFB replica tail with the CM slice retuned) brought it to 0.080 only where the CM at the top code passed
+1.0 V, and to 0.108 where the CM rows held (doc/attempts/cm_cross_peak-4). The row is out of reach and stays
+listed with its analysis.
