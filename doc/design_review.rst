@@ -115,7 +115,7 @@ Findings of the first circuit's review
 --------------------------------------
 
 These come from the review of the first whole circuit and of the revised plan. The figures are from
-`signoff run signoff/biquad.toml` in the `.ci/run` of commit 0b140f8 (run A of the README), with the OTA extracted
+`signoff run signoff/biquad.toml` in the `.ci/run` of commit 0b140f8, with the OTA extracted
 from its layout and the other blocks from their schematics, unless the row names another run.
 
 .. list-table::
@@ -275,7 +275,11 @@ frequency-code step while a tone runs). Each finding is answered below; the runs
      - vcmref is the pair's Vgs on a threshold step whose follower runs on a copy of the CMFB's vbp line, so the
        CM follows what the tails need and not the NMOS-PMOS skew (doc/notes.md).
      - cm and headroom at typ, slow, fast and at the seven crossings of signoff/crossings.toml, which now hold
-       fs_hot and sf_cold with cm_level, cm_spread and the three headroom rows. CM_TABLE_FIGURES
+       fs_hot and sf_cold with cm_level, cm_spread and the three headroom rows. In the `.ci/run` of commit c4a83cb
+       the CM reads 0.907 to 0.923 V at typ and 0.877 to 0.957 V over typ, slow and fast; over the seven
+       crossings 0.872 V (sf_cold) to 0.964 V (fs_hot), where fs_hot had read 1.005 to 1.026 V. The headroom rows
+       hold there: at rest 113.3 mV (fs_hot) and 111.7 mV (sf_cold), at the crest 80.0 and 106.4 mV, CMFB pairs
+       1.096 and 0.421 V.
    * - F2
      - In power-down the tank floats to 0.56 to 1.98 V, and at slow the output CM falls to 0.08 V after enable,
        so the CM transient and not the tank sets the wake.
@@ -290,7 +294,9 @@ frequency-code step while a tone runs). Each finding is answered below; the runs
      - decay and cmfb_pm run every Q code in one run; the benches read the netlist again only where needed,
        save only what they read, skip the plain Newton iteration of each operating point, and use KLU where it
        gives the same figures.
-     - CI_CPU_FIGURES
+     - The `.ci/run` of commit c4a83cb on a clean clone with an empty HOME, with the model bench in at three
+       corners: 125.5 min of CPU (121.9 user, 3.6 system) and 18 min 11 s of wall time on 8 cores, inside the
+       160 min budget (README). A pytest case fails the post scripts when the record of one Q code is missing.
    * - F4
      - The layout fault's patch applied only with fuzz 2 and moved the second input device of every unit, not of
        one as the README said.
