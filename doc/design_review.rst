@@ -286,8 +286,9 @@ frequency-code step while a tone runs). Each finding is answered below; the runs
      - medium
      - Recorded in doc/notes.md and carried by the model's burst settling (start deck from power-down). The cure,
        holding the tank near its CM in power-down, is later work.
-     - wake at every corner (row wake). The model bench reproduces the dip at slow: float 0.556 V, lowest CM
-       0.071 V, overshoot 1.054 V, against 0.556, 0.074 and 1.049 V on the transistors (doc/model.md).
+     - wake at every corner (row wake). In the `make records` run of commit a999a79 the model bench reproduces
+       the dip at slow: float 0.556 V, lowest CM 0.071 V, overshoot 1.042 V, against 0.556, 0.074 and 1.038 V in
+       the same run's wake bench record (read from its output by hand).
    * - F3
      - CI took 220 min of CPU, about 110 of CI's 120 minutes on 2 cores.
      - high

@@ -95,8 +95,10 @@ f0 at code 4 over the crossings runs from 13.70 MHz (ss_hot) to 20.98 MHz (ff_co
 The f0 rows at the crossings miss because f0 at one code spreads more over the crossings than the code range leaves
 room for (design review C4); they are listed in [signoff/pending](signoff/pending) with the other rows that are not
 met and the parts of the specification that are not built yet. cm_cross_peak is out of reach after four recorded
-attempts (doc/attempts/). The offset's spread is about twice that of the run before the output CM was centred on
-0.9 V (-5.8 to +5.4 mV); its cause was not looked into, and the row has no limit.
+attempts (doc/attempts/). The offset's spread doubled when the output CM was centred on 0.9 V: `signoff sim
+signoff/biquad.toml offset --corner typ`, run by hand on the same 20 samples, gives a sigma of 1.86 mV (-5.8 to
++5.4 mV at 3 sigma) on commit 767c4d5 and 3.95 mV on the next, b86aecb, whose only circuit change is the bias block's vcmref branch.
+Its cause was not isolated, and the row has no limit.
 
 ![Frequency response at every frequency code](doc/plots/response_typ.png)
 

@@ -96,10 +96,11 @@ below. `make records_plots` draws them again from build/records.
 
 ## Results
 
-Every figure below is from one `make records` run of commit 5df5284. Every step passed at every corner. The run
-took 1096 s of CPU (1083 user, 14 system) and 1072 s of wall time on this machine: per corner about 65 s for the
-model bench, 115 s for hd3, 140 s for wake and 36 s for the records. The two plots were drawn again from that run's
-records by `make records_plots`, after their layout was changed.
+Every figure below is from one `make records` run of commit a999a79, whose circuit is that of run A of the
+README (the output CM centred on 0.9 V, the output load with the OTA's input wiring), unless a paragraph names
+another run. Every step passed at every corner. The run took 997 s of CPU (984 user, 13 system) and 993 s of
+wall time on this machine. The first whole run, of commit 5df5284 before the CM and the load changed, gave IM3
+and HD3 within 0.1 dB of these and wake means within 10 ns.
 
 ### Two tones
 
@@ -107,15 +108,15 @@ IM3 (model), dBc, against the output amplitude a tone:
 
 | Amplitude | typ fc 1 | typ fc 4 | typ fc 7 | slow fc 1 | slow fc 4 | slow fc 7 | fast fc 1 | fast fc 4 | fast fc 7 |
 |---|---|---|---|---|---|---|---|---|---|
-| f0, MHz | 4.360 | 17.250 | 29.898 | 3.850 | 15.248 | 26.469 | 4.750 | 18.786 | 32.546 |
-| Q | 10.16 | 11.19 | 10.28 | 9.85 | 10.88 | 9.85 | 10.29 | 11.44 | 10.66 |
-| 5 mV | -62.04 | -61.50 | -61.95 | -62.34 | -61.78 | -62.32 | -61.93 | -61.35 | -61.72 |
-| 10 mV | -49.95 | -49.40 | -49.86 | -50.25 | -49.68 | -50.23 | -49.84 | -49.26 | -49.62 |
-| 20 mV | -37.71 | -37.12 | -37.61 | -38.02 | -37.41 | -37.98 | -37.61 | -36.98 | -37.37 |
-| 30 mV | -30.36 | -29.70 | -30.23 | -30.67 | -29.99 | -30.62 | -30.27 | -29.57 | -30.00 |
-| 50 mV | -20.67 | -19.77 | -20.47 | -21.00 | -20.06 | -20.89 | -20.61 | -19.66 | -20.24 |
-| 70 mV | -14.88 | -13.89 | -14.63 | -15.15 | -14.07 | -14.96 | -14.86 | -13.82 | -14.44 |
-| 100 mV | -12.13 | -11.61 | -11.98 | -12.25 | -11.66 | -12.10 | -12.14 | -11.60 | -11.91 |
+| f0, MHz | 4.344 | 17.187 | 29.786 | 3.850 | 15.248 | 26.468 | 4.714 | 18.643 | 32.299 |
+| Q | 10.18 | 11.12 | 10.16 | 9.88 | 10.86 | 9.81 | 10.29 | 11.33 | 10.47 |
+| 5 mV | -61.98 | -61.49 | -61.97 | -62.32 | -61.78 | -62.34 | -61.84 | -61.32 | -61.73 |
+| 10 mV | -49.89 | -49.39 | -49.88 | -50.23 | -49.68 | -50.24 | -49.75 | -49.22 | -49.64 |
+| 20 mV | -37.65 | -37.11 | -37.63 | -38.00 | -37.41 | -38.00 | -37.52 | -36.95 | -37.40 |
+| 30 mV | -30.30 | -29.70 | -30.27 | -30.65 | -29.99 | -30.64 | -30.18 | -29.55 | -30.03 |
+| 50 mV | -20.60 | -19.78 | -20.53 | -20.98 | -20.07 | -20.91 | -20.52 | -19.66 | -20.30 |
+| 70 mV | -14.83 | -13.91 | -14.70 | -15.13 | -14.08 | -14.99 | -14.80 | -13.86 | -14.54 |
+| 100 mV | -12.12 | -11.64 | -12.02 | -12.24 | -11.66 | -12.12 | -12.13 | -11.63 | -11.97 |
 
 ![IM3 against amplitude, model](plots/im3_model.png)
 
@@ -134,22 +135,39 @@ this record is not compared with the transistors.
 
 | Corner | Model, bench's curves | Model, records' curves | Transistors (hd3 bench) |
 |---|---|---|---|
-| typ | -56.25 dBc | -56.29 dBc | -57.06 dBc |
-| slow | -56.38 dBc | -56.44 dBc | -57.78 dBc |
-| fast | -56.24 dBc | -56.27 dBc | -56.95 dBc |
+| typ | -56.21 dBc | -56.26 dBc | -57.07 dBc |
+| slow | -56.40 dBc | -56.45 dBc | -57.84 dBc |
+| fast | -56.15 dBc | -56.18 dBc | -56.95 dBc |
 
-The transistor figures are from the schematic with the extracted OTA. The model reads 0.7 to 1.4 dB higher than
+The transistor figures are from the schematic with the extracted OTA. The model reads 0.8 to 1.4 dB higher than
 the transistors. Its coefficients are matched to the tank at f0, so the third harmonic at 3 f0 sees the tank
 through f0's terms, and its curves are DC curves with no charge in them. We have not isolated which of the two
-makes the difference. The wider records' curves agree with the bench's within 0.06 dB.
+makes the difference. The wider records' curves agree with the bench's within 0.05 dB.
+
+### Noise in CI
+
+The model bench prints the model's output noise over the -3 dB band at fc 4, qc 4 beside a .noise run of the
+transistor biquad in the same run, both integrated on the f0 bench's grid of 100 points a decade. From run A of the
+README (the `.ci/run` of commit c4a83cb, schematic with the extracted OTA):
+
+| Corner | Model | Transistors (.noise, same run) | Ratio |
+|---|---|---|---|
+| typ | 306.5 uV | 306.8 uV | 0.999 |
+| slow | 277.2 uV | 278.0 uV | 0.997 |
+| fast | 343.1 uV | 343.3 uV | 0.999 |
+
+The noise bench (row noise) reads 301.2 uV at typ in the same run. Its deck differs from the model bench's
+transistor deck only in its sweep, 200 points a decade against 100, so the two integrate the same spectrum over
+a band that holds about twice as many points; which part of the 1.9 % difference that accounts for was not
+isolated. Over the seven crossings the ratio runs from 0.985 (ss_low_rc) to 1.000 (doc/crossings.md).
 
 ### Wake over a thousand bursts
 
 | Corner | Mean | Sigma | Least | Most | Over 1.5 us | Wake bench (transistors) |
 |---|---|---|---|---|---|---|
-| typ | 0.821 us | 13.4 ns | 0.787 us | 0.865 us | none | 0.643 us |
-| slow | 1.080 us | 53.1 ns | 0.974 us | 1.187 us | none | 1.046 us |
-| fast | 0.494 us | 0 | 0.494 us | 0.494 us | none | 0.548 us |
+| typ | 0.811 us | 13.3 ns | 0.775 us | 0.851 us | none | 0.618 us |
+| slow | 1.076 us | 57.0 ns | 0.972 us | 1.187 us | none | 1.046 us |
+| fast | 0.497 us | 0 | 0.497 us | 0.497 us | none | 0.554 us |
 
 ![Wake spread, model](plots/wake_spread_model.png)
 
@@ -158,16 +176,18 @@ same run (schematic with the extracted OTA), one burst at one tone phase.
 
 None of the 3000 bursts came near the specification's 1.5 us. The wake is read at the end of a half cycle of the
 tone, so the times fall on a comb about half a period apart (29 ns at typ, 33 ns at slow), and the tone phase
-decides on which tooth a burst ends. With the same phases and no noise, sigma is 8.2 ns at typ and 52.6 ns at
-slow. The noise moves single bursts by up to one tooth. It totals 427 uV rms at the output in a typical record
-(50 bursts with no tone, run by hand). A single resonance holds half its noise power in its -3 dB band, which
-gives 302 uV there, beside 304 uV from .noise of the transistor biquad in the same model bench run. At fast every burst wakes at 0.494 us, because there the output CM, which is the same in
-every burst, settles last.
+decides on which tooth a burst ends. With the same phases and no noise, sigma was 8.2 ns at typ and 52.6 ns at
+slow (run by hand on the records of commit 5df5284). The noise moves single bursts by up to one tooth. It totals 427 uV rms at the output in a typical record
+(50 bursts with no tone, run by hand on the records of commit 5df5284). A single resonance holds half its noise
+power in its -3 dB band, which gives 302 uV there, beside 304 uV from .noise of the transistor biquad in the same
+model bench run. At fast every burst wakes at 0.497 us, because there the output CM, which is the same in every
+burst, settles last.
 
 To see where the model and the transistors part, we split one burst of the model (tone phase 0, no noise) and
 the wake bench's record into the time at which the amplitude settles and the time at which the CM settles. This
-was run by hand on the records of the same run, with the wake bench's measurement and the other tolerance opened,
-and is not part of the target.
+was run by hand on the records of the run of commit 5df5284, before the output CM was centred, with the wake
+bench's measurement and the other tolerance opened, and is not part of the target. It was not run again on the
+records above.
 
 | Corner | Model: amplitude, CM | Transistors: amplitude, CM | Envelope 0.3 us after enable, model and transistors |
 |---|---|---|---|

@@ -113,7 +113,7 @@ now reads 59.2 deg at slow (doc/attempts/cmfb_pm-4 to -6).
 
 ## Tank CM dips at wake
 
-The wake row is met (1.01 us at slow), but not along the plan's wake budget. In power-down every tail and load is
+The review of commit 38d0d20 found the wake row met (1.01 us at slow), but not along the plan's wake budget. In power-down every tail and load is
 off, so the tank nodes float: 0.56 V at slow, 1.73 V at typical and 1.98 V at fast. When enable rises at slow, the
 tails come on before the CMFB has pulled the loads up, and the output CM falls to about 0.08 V some 0.35 us after
 enable. Every tail is in triode there and the tank carries no signal. The CM loops then overshoot to 1.05 V and
