@@ -102,7 +102,8 @@ Its cause was not isolated, and the row has no limit.
 
 ![Frequency response at every frequency code](doc/plots/response_typ.png)
 
-The response above is from `make` (signoff sim f0 at typical, extracted OTA, qc 4).
+The response above is from `make` on a clean clone of commit 2d26372 (signoff sim f0 at typical, schematic with the
+extracted OTA, qc 4).
 
 ![Drawn gyrator OTA](doc/plots/ota_layout.png)
 
