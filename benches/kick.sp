@@ -51,8 +51,9 @@ foreach code $codes
   end
 
   * F0 AND KICK SIZE
-  * q_est is the -3 dB width of this sweep, which reads low at high Q (40 where the q bench gives 51, at fast, fc 4,
-  * qc 7). It only aims the kick at about 7 mV five cycles after it, and the measurement checks that range.
+  * q_est is the -3 dB width of this sweep, which reads low at high Q (40 against the q bench's 51 at fast, fc 4,
+  * qc 7, in a run of commit 749cbc9). It only aims the kick at about 7 mV five cycles after it, and the measurement
+  * checks that range.
   ac dec 200 0.5e6 100e6
   let mag = abs(v(outp) - v(outn))
   meas ac peak max mag

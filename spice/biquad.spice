@@ -24,8 +24,8 @@ XNEGR1 vdd vss intp intn vbq vbr on0 on1 on2 onb0 onb1 onb2 qon0 qon1 qon2 qonb0
 XNEGR2 vdd vss outp outn vbq vbr on0 on1 on2 onb0 onb1 onb2 qon0 qon1 qon2 qonb0 qonb1 qonb2 negr
 
 * TANK CAPACITORS
-* MIM of about 3.2 pF a side on each node, which with the devices and the drawn OTA's wiring gives 4.36 MHz at
-* code 1 and 29.9 MHz at code 7 at typical.
+* MIM of about 3.2 pF a side on each node, which with the devices and the drawn OTA's wiring gives 4.35 MHz at
+* code 1 and 29.8 MHz at code 7 at typical (signoff sim f0, no mismatch).
 * C2 is smaller than C1 by the output load (a copy of the OTA input, with its wiring, and 200 fF), so that both nodes
 * carry the same total and swing alike.
 XC1PA intp vss sky130_fd_pr__cap_mim_m3_1 W=28.09 L=28.09
