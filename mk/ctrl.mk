@@ -24,9 +24,11 @@ CTRL_YOSYS := \
 	opt_clean; \
 	check -assert; \
 	tee -o $(CTRL_BUILD)/ctrl_stat.txt stat -liberty $(CTRL_LIBERTY); \
-	write_verilog -noattr $(CTRL_BUILD)/ctrl_syn.v
+	write_verilog -noattr $(CTRL_BUILD)/ctrl_syn.v; \
+	select ctrl; \
+	write_json -selected $(CTRL_BUILD)/ctrl_syn.json
 
-.PHONY: ctrl ctrl_sim
+.PHONY: ctrl ctrl_sim ctrl_flow ctrl_plot
 
 ctrl: spice/ctrl.spice
 
@@ -34,11 +36,11 @@ $(CTRL_BUILD):
 	mkdir -p $@
 
 # abc hangs with a long TMPDIR when TERM is unset, so it runs in /tmp.
-$(CTRL_BUILD)/ctrl_syn.v: rtl/ctrl.sv mk/ctrl.mk | $(CTRL_BUILD)
+$(CTRL_BUILD)/ctrl_syn.v $(CTRL_BUILD)/ctrl_syn.json &: rtl/ctrl.sv mk/ctrl.mk | $(CTRL_BUILD)
 	TMPDIR=/tmp yosys -q -l $(CTRL_BUILD)/ctrl_yosys.log -p '$(CTRL_YOSYS)'
 
-spice/ctrl.spice: $(CTRL_BUILD)/ctrl_syn.v scripts/ctrl_spice.py
-	python3 scripts/ctrl_spice.py $< --liberty $(CTRL_LIBERTY) --cells $(CTRL_KIT) -o $@
+spice/ctrl.spice: $(CTRL_BUILD)/ctrl_syn.json scripts/ctrl_spice.py
+	python3 scripts/ctrl_spice.py $< --cells $(CTRL_KIT) -o $@
 
 # SIMULATION
 ctrl_sim: | $(CTRL_BUILD)
@@ -46,5 +48,19 @@ ctrl_sim: | $(CTRL_BUILD)
 	vvp -n $(CTRL_BUILD)/ctrl_tb.vvp > $(CTRL_BUILD)/ctrl_sim.log; status=$$?; \
 	cat $(CTRL_BUILD)/ctrl_sim.log; \
 	test $$status -eq 0 && grep -qx 'failures = 0' $(CTRL_BUILD)/ctrl_sim.log
+
+# PHYSICAL FLOW
+# The kit's stock OpenROAD flow, in build/ctrl_flow, with its figures printed by the script.
+CTRL_FLOW_GDS := build/ctrl_flow/results/sky130hd/ctrl/base/6_final.gds
+
+ctrl_flow:
+	python3 scripts/ctrl_flow.py
+
+$(CTRL_FLOW_GDS): rtl/ctrl.sv flow/ctrl/config.mk flow/ctrl/constraint.sdc scripts/ctrl_flow.py
+	python3 scripts/ctrl_flow.py
+
+# The committed picture of the routed block.
+ctrl_plot: $(CTRL_FLOW_GDS)
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=doc/plots/ctrl_routed.png -rd width=500
 
 .DEFAULT_GOAL := $(ctrl_default_goal)

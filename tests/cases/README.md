@@ -22,3 +22,9 @@ q_none/, q_no_fc4/ (Q files), tran/ (a tone with known HD2 and HD3, a wake-up re
 capital names), loop/ (probe runs of loops that never cross 0 dB or start below it), and bad/
 (garbage, truncated, empty, no header, short row, non-numeric, nan, falling scale, one row, and
 f0 and q directories with a faulty file).
+
+## Written by the earlier netlist generator
+
+ctrl_reference.spice is spice/ctrl.spice as the earlier scripts/ctrl_spice.py wrote it, a reader of Yosys's Verilog
+netlist that the present JSON-based generator replaced. tests/test_ctrl_spice.py holds the netlist that `make ctrl`
+writes now to the same cells and nets, up to the names of internal nets and instances.
