@@ -332,6 +332,46 @@ frequency-code step while a tone runs). Each finding is answered below; the runs
      - A frequency-code step from 1 to 7 with a tone running throws the output CM 0.51 to 0.76 V off for 0.41 to
        0.81 us.
      - medium
-     - Open. A code-step bench and a statement of how long after a code change the output is usable are later
-       work, listed in signoff/pending.
-     - None yet.
+     - The codestep bench steps the code from 1 to 7 and back with a tone running, and the project row
+       codestep_cm holds the CM's settling after each step to 1.5 us, as wake does. The datasheet states how
+       long after a code change the output is usable. The cause is F10, whose cure is next circuit work.
+     - codestep at typ, slow and fast (row codestep_cm): the CM is back within 20 mV 0.75, 1.10 and 0.67 us after
+       the up step and never leaves the band after the down step (doc/notes.md).
+
+Findings of the review of the model
+-----------------------------------
+
+A review of the circuit with its model, with held-out runs that the project had not seen (both skews at the other
+temperature and supply, the model at corners it was never compared at, mismatch at a crossing, code and Q-code
+steps while a tone runs, a short power-down, and kicks at 20 times the bench's amplitude). It found the cause of F9
+and what the tone's settling after a code step is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F10
+     - A frequency-code step from 1 to 7 (typ, tone at code 1) pulls vbn from 0.654 to 0.340 V within 20 ns,
+       since the twelve newly enabled units' tail gates take their charge from the bias diode. vcmref follows it
+       to 0.575 V, both CMFB outputs sit at the supply for about 100 ns, and the output CM falls to 0.09 V and
+       overshoots to 1.21 V.
+     - medium
+     - Recorded with the codestep bench's figures (doc/notes.md). The cure is a tail-gate line that switching
+       cannot pull down (a low-impedance copy of vbn) and a vcmref that does not follow vbn's dips. It is the
+       next circuit work, with the wake's CM dip (F2), which looks alike.
+     - codestep at typ, slow and fast with vbn and vcmref saved: vbn falls to 0.256, 0.257 and 0.239 V, vcmref to
+       0.568, 0.613 and 0.511 V, and the CM moves up to 820 mV (typ) after the up step.
+   * - F11
+     - After the step back from 7 to 1 the tone takes 1.27 to 1.49 us to come within 1 dB, because the tank at
+       code 1 builds its amplitude with its own time constant 2Q/w0. A row on the tone's settling would sit on
+       that physics, not on the circuit.
+     - low
+     - The row codestep_cm holds the CM's settling. The tone's settling is printed beside 2.2 x 2Q/w0 of the
+       final code, and the datasheet states both.
+     - codestep at typ, slow and fast: the tone is within 1 dB 1.33, 1.37 and 1.27 us after the down step,
+       against 2.2 x 2Q/w0 of 1.67, 1.87 and 1.54 us at code 1.

@@ -13,6 +13,40 @@ LEAST_CYCLES = 20          # cycles the record must hold after enable
 FINAL_CYCLES = 10          # cycles at the record's end that set the final values
 
 
+def tone_settling(t, vd, t_start, t_end, period, where, tolerance_db=1.0, final_cycles=FINAL_CYCLES):
+    """(time in s at which the differential tone vd has settled, final peak amplitude in V) between t_start and
+    t_end. The envelope is taken per half cycle between vd's own zero crossings, and the final amplitude is its
+    mean over the last final_cycles periods. The tone has settled after the last half cycle whose peak lies outside
+    the tolerance or whose length is not about half a period. where names t_start in the messages."""
+    t_final = t_end - final_cycles * period
+    segment = (t >= t_start) & (t <= t_end)
+    crossings = zero_crossings(t[segment], vd[segment])
+    if len(crossings) < 2:
+        raise MeasureError(f"the differential output does not cross zero {where}")
+    magnitude = np.abs(vd)
+    halves = []                                   # (start, end, envelope)
+    for start, end in zip(crossings[:-1], crossings[1:]):
+        peak = peak_between(t, magnitude, start, end)
+        halves.append((start, end, peak[1] if peak else 0.0))
+    final = [envelope for start, end, envelope in halves if start >= t_final]
+    if len(final) < 2 * final_cycles - 2:
+        raise MeasureError(f"the last {final_cycles} cycles of the record {where} hold {len(final)} half cycles of "
+                           f"the tone, not about {2 * final_cycles}")
+    amplitude = float(np.mean(final))
+    if amplitude <= 0:
+        raise MeasureError(f"the final amplitude {where} is zero")
+
+    settled = t_start
+    if crossings[0] - t_start > 0.75 * period:
+        settled = crossings[0]
+    for start, end, envelope in halves:
+        off_level = envelope <= 0 or abs(20 * np.log10(envelope / amplitude)) > tolerance_db
+        off_shape = not (0.25 * period <= end - start <= 0.75 * period)
+        if off_level or off_shape:
+            settled = end
+    return settled, amplitude
+
+
 def wake_time(t, outp, outn, t_enable, f0, amp_tol_db=1.0, cm_tol_v=0.020):
     """(wake time in s, final peak differential amplitude in V, final common mode in V)."""
     t, outp, outn = check_record(t, outp, outn, least=4)
@@ -29,34 +63,7 @@ def wake_time(t, outp, outn, t_enable, f0, amp_tol_db=1.0, cm_tol_v=0.020):
     vc = (outp + outn) / 2
     t_final = t_end - FINAL_CYCLES * period
 
-    # Envelope per half cycle, from vd's own zero crossings after enable.
-    after = t >= t_enable
-    crossings = zero_crossings(t[after], vd[after])
-    if len(crossings) < 2:
-        raise MeasureError("the differential output does not cross zero after enable")
-    magnitude = np.abs(vd)
-    halves = []                                   # (start, end, envelope)
-    for start, end in zip(crossings[:-1], crossings[1:]):
-        peak = peak_between(t, magnitude, start, end)
-        halves.append((start, end, peak[1] if peak else 0.0))
-    final = [envelope for start, end, envelope in halves if start >= t_final]
-    if len(final) < 2 * FINAL_CYCLES - 2:
-        raise MeasureError(f"the last {FINAL_CYCLES} cycles hold {len(final)} half cycles of the tone, "
-                           f"not about {2 * FINAL_CYCLES}")
-    amplitude = float(np.mean(final))
-    if amplitude <= 0:
-        raise MeasureError("the final amplitude is zero")
-
-    # Amplitude: end of the last half cycle out of the window.
-    amp_settled = t_enable
-    if crossings[0] - t_enable > 0.75 * period:
-        amp_settled = crossings[0]
-    for start, end, envelope in halves:
-        length = end - start
-        off_level = envelope <= 0 or abs(20 * np.log10(envelope / amplitude)) > amp_tol_db
-        off_shape = not (0.25 * period <= length <= 0.75 * period)
-        if off_level or off_shape:
-            amp_settled = end
+    amp_settled, amplitude = tone_settling(t, vd, t_enable, t_end, period, "after enable", amp_tol_db)
 
     # Common mode: one-cycle sliding average, from the running integral of vc.
     integral = np.concatenate([[0.0], np.cumsum(np.diff(t) * (vc[1:] + vc[:-1]) / 2)])

@@ -154,3 +154,52 @@ gds at the top code, and the lower CM took about 10 mV of their headroom at slow
 longer CMFB replica tail with the CM slice retuned) brought it to 0.080 only where the CM at the top code passed
 1.0 V, and to 0.108 where the CM rows held (doc/attempts/cm_cross_peak-4). The row is out of reach and stays
 listed with its analysis.
+
+## Output CM thrown off by a frequency-code step
+
+Stepping the frequency code from 1 to 7 with the filter running turns on the tails of twelve gm_cell units (six in
+each gyrator OTA) and gm_in's slices at once. Their tail gates charge from vbn, whose only source is the bias diode
+on the 20 uA reference, so vbn falls by about 0.4 V within a few ns of the code's edge. vcmref's branches are
+mirrored from vbn (the follower's tail directly, its load through vbr), so vcmref falls with it, both CMFB outputs
+sit at the rail for about 90 ns (typical), and the output CM falls to 0.10 to 0.17 V over the corners before it
+overshoots to about 1.2 V and settles. The step back from 7 to 1 only releases tails and moves the CM by tens of mV.
+
+The codestep bench runs a tone at code 1's f0 (100 mV peak there, Q code 4), steps the code to 7 at 2 us and back at
+5 us, with the fixture's 1 ns edges through 1 kOhm and the output load's units following the code pins. The CM time
+is taken on the CM averaged over one tone period, within 20 mV of the value at the end of each segment. The figures
+come from `signoff sim signoff/biquad.toml codestep --corner C --samples 0` at each corner, on the working tree over
+commit cd573ea, schematic with the extracted OTA:
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Lowest vbn after the up step | 0.256 V | 0.257 V | 0.239 V |
+| Lowest vcmref after the up step | 0.568 V | 0.613 V | 0.511 V |
+| Worst CM excursion, up step | 820 mV | 770 mV | 775 mV |
+| CM time, up step | 0.75 us | 1.10 us | 0.67 us |
+| Worst CM excursion, down step | 28.8 mV | 41.5 mV | 20.4 mV |
+| CM time, down step | 0 | 0 | 0 |
+| Tone within 1 dB, up step | 1.05 us | 1.19 us | 0.93 us |
+| 2.2 x 2Q/w0 at code 7 | 0.24 us | 0.26 us | 0.23 us |
+| Tone within 1 dB, down step | 1.33 us | 1.37 us | 1.27 us |
+| 2.2 x 2Q/w0 at code 1 | 1.67 us | 1.87 us | 1.54 us |
+
+The output CM's lowest and highest values above are read off the same records, and the CMFB outputs' time at the
+rail off the hand run described at the end of this note. The row codestep_cm (at most 1.5 us) is met at all three
+corners, with the least margin at slow. The cure is next circuit work: a tail-gate line that switching cannot pull
+down, such as a low-impedance copy of vbn that drives only the switched tail gates, and a vcmref that does not
+follow vbn's dips.
+
+After the step back to code 1 the CM is quiet, and the tone time is the tank's own build-up. A tank driven on its
+peak from rest comes within 1 dB after 2.2 x 2Q/w0 (Q and f0 from the bench's own ac run at code 1), so this time is
+set by the filter's bandwidth and not by the step. The bench reads less than that figure because the envelope at 100
+mV rises faster than the small-signal time constant, along the same course as the build-up from rest over the first
+2 us of the record. After the up step the tone at code 7 is about 1.6 mV, far below that tank's peak, so its 1 dB
+window is narrow and the time reads the tail of the step's transient rather than the build-up of code 7's tank.
+
+The tone at the end of the record (95.2 mV at typical) is below the 98.4 mV that the same input gives at code 1 from
+rest. The deck run by hand to 20 us, once without the steps and twice with them, saving the CMFB outputs and then the
+units' tail nodes (ngspice on the bench's run deck, typical, working tree over cd573ea), shows why. An off unit's tail
+is open, so its input pair charges the tail node up until it cuts off. Before the up step these nodes sat at 0.745
+V. After the round trip they start near 0.24 V and reach only 0.67 V at 20 us, and while they rise the off pairs
+still load the tank, so the tone stays some 3 % low and 6 degrees late and recovers over tens of us. It is well
+inside the 1 dB window, but it is a memory of the last code that the tone times above do not show.
