@@ -40,3 +40,4 @@ include mk/xschem.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/records.mk
+include mk/plots.mk

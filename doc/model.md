@@ -128,8 +128,43 @@ products fall inside the passband, where the tank gives them its full gain, whil
 outside it. An estimate from the OTAs' compression alone comes close. Their current HD3 of -43.3 dBc at 100 mV (model bench,
 typ) gives a cubic coefficient of 2.68 /V^2, two OTAs each putting (3/4) k a^3 G into a node whose transimpedance
 is about Q/G at f0 give 2 Q (3/4) k a^2, and the products, 3.7 % off f0, are 2.3 dB down the resonance. That
-gives -49.2 dBc at 10 mV a tone and fc 4 against the model's -49.4 dBc. No transistor bench runs two tones, so
-this record is not compared with the transistors.
+gives -49.2 dBc at 10 mV a tone and fc 4 against the model's -49.4 dBc. The transistors are compared with this
+record at fc 4 and typ below.
+
+### Two tones on the transistors
+
+The twotone bench puts the same two tones on the transistor biquad at fc 4, qc 4, outside CI (`make twotone`). It
+finds f0 from its own ac run, rounds the spacing f0/40.5 to 100 Hz, and places the tones at 40 and 41 times the
+spacing, so they sit symmetrically about f0 within 2.1 kHz. Each tone's input is corrected on the transient output
+until the mean tone is within 0.2 % of the amplitude, and every amplitude runs in the same ngspice run. IM3 is
+read as the model reads it, the larger product over the mean tone, from the last whole period of the spacing after
+2.5 us (about twelve time constants of the tank).
+
+| Amplitude a tone | Reached | Transistors | Model | Transistors less model |
+|---|---|---|---|---|
+| 5 mV | 5.002 mV | -61.00 dBc | -61.49 dBc | +0.48 dB |
+| 10 mV | 10.003 mV | -48.91 dBc | -49.39 dBc | +0.48 dB |
+| 20 mV | 19.987 mV | -36.66 dBc | -37.11 dBc | +0.45 dB |
+| 30 mV | 29.993 mV | -29.25 dBc | -29.70 dBc | +0.45 dB |
+| 50 mV | 49.903 mV | -19.51 dBc | -19.78 dBc | +0.27 dB |
+
+![IM3 and HD3 against amplitude, model and transistors](plots/im3_hd3_typ.png)
+
+Runs, all on the working tree of commit cd573ea at typ. The transistors (schematic with the extracted OTA) are
+`signoff sim signoff/biquad.toml twotone --corner typ --samples 0 --out build/signoff/plots-twotone`, which took
+297 s of CPU for nine transients over the five amplitudes. The model is `signoff sim signoff/biquad.toml model
+--corner typ --samples 0 --at records=1 --out build/signoff/plots-model`, then `python3 -m model.records corner
+build/signoff/plots-model --bursts 0`, whose IM3 at fc 4 equals the table above to the last digit. The plot adds
+HD3 at 100 mV from the same model run and from `signoff sim signoff/biquad.toml hd3 --corner typ --samples 0`
+(-56.21 and -57.07 dBc). `make plots` makes all of these runs and draws the plot.
+
+- Both rise 12.1 dB from 5 to 10 mV and 12.2 to 12.3 dB from 10 to 20 mV, so the 5 mV point is clear of any numerical
+  floor and the products are third order in both.
+- The transistors read 0.45 to 0.48 dB above the model up to 30 mV, which is a cubic term about 5.5 % stronger.
+  At 50 mV the gap closes to 0.27 dB.
+- The sign is opposite to HD3's, where the model reads 0.86 dB above the transistors. We have not isolated the
+  cause. The two-tone products lie 3.7 % off f0, where the model's terms matched at f0 hold well, so the DC curves'
+  lack of charge is the more likely of the two simplifications named under HD3 below.
 
 ### HD3 at 100 mV
 
