@@ -3,8 +3,10 @@ crossings_default_goal := $(.DEFAULT_GOAL)
 
 CROSSINGS_BUILD   := build/crossings
 CROSSINGS_CORNERS := ss_hot ff_cold ff_hot_low_supply ss_low_rc ff_high_rc fs_hot sf_cold
-# Every analog bench of biquad.toml. ctrl_sim is left out: an RTL simulation has no analog corner.
-CROSSINGS_BENCHES := function cm f0 q kick cmfb_pm hd3 wake idd ipd noise offset headroom cm_cross cell_phase qlin model
+# Every analog bench of biquad.toml that a row reads. ctrl_sim and ctrl_flow are left out, since logic has no analog
+# corner here, and so is twotone, a record of its own (make twotone).
+CROSSINGS_BENCHES := function cm f0 q kick cmfb_pm hd3 wake codestep idd ipd noise offset headroom cm_cross cell_phase \
+	qlin model
 empty :=
 space := $(empty) $(empty)
 comma := ,
