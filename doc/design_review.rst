@@ -149,8 +149,11 @@ from its layout and the other blocks from their schematics, unless the row names
      - f0 at one code spreads 1.58 times over the crossings, more than the code range can cover.
      - high
      - Out of reach with three bits. The f0 rows run at the crossings without samples, the spread at code 4 is
-       printed, and the misses are listed.
-     - f0 at the five crossings (signoff/crossings.toml, doc/crossings.md).
+       printed, and the misses are listed. Three recorded attempts on the schematic (degeneration share 0.14 and
+       0.46, a recentred tank) gave spreads of 1.51 and 1.56 times and moved the miss from code 1 to code 7, as
+       the hand analysis predicted. The cure is a tuning loop against a master tank.
+     - f0 at the seven crossings (signoff/crossings.toml, doc/crossings.md) and doc/attempts/f0_crossings-1 to
+       -3.
    * - C5
      - The top Q code gave 1/Q of 0.0106 at fast, and decay over mismatch ran at typical only.
      - high

@@ -43,11 +43,13 @@ spice/ctrl.spice: $(CTRL_BUILD)/ctrl_syn.json scripts/ctrl_spice.py
 	python3 scripts/ctrl_spice.py $< --cells $(CTRL_KIT) -o $@
 
 # SIMULATION
+# A bench that ran exits 0 and prints its failure count, which the row ctrl_bench holds to zero. Only a
+# simulation that did not run to its count (no compile, a crash, no count line) fails the target.
 ctrl_sim: | $(CTRL_BUILD)
 	iverilog -g2012 -Wall -o $(CTRL_BUILD)/ctrl_tb.vvp rtl/ctrl_tb.sv $(CTRL_SIM_SOURCES)
 	vvp -n $(CTRL_BUILD)/ctrl_tb.vvp > $(CTRL_BUILD)/ctrl_sim.log; status=$$?; \
 	cat $(CTRL_BUILD)/ctrl_sim.log; \
-	test $$status -eq 0 && grep -qx 'failures = 0' $(CTRL_BUILD)/ctrl_sim.log
+	test $$status -eq 0 && test $$(grep -cE '^failures = [0-9]+$$' $(CTRL_BUILD)/ctrl_sim.log) -eq 1
 
 # PHYSICAL FLOW
 # The kit's stock OpenROAD flow, in build/ctrl_flow, with its figures printed by the script.

@@ -50,6 +50,24 @@ Every figure below is from one `make crossings` run of commit c2606cb (about 20 
     noise 0.985 to 1.000 of .noise's, its smallest f0 rise a code 16.2 % and its Q spread over the codes 14.1 % or
     less.
 
+## Code step at the crossings
+
+The codestep bench was added after that run and was run once at each crossing on commit 5872c27, one crossing
+after the other, each with a configuration written by scripts/crossings_config.py as `make crossings` writes it
+(`signoff sim CONFIG codestep --corner C --samples 0`, extracted OTA, no mismatch). The row codestep_cm (at most 1.5 us) held at all seven:
+
+| Crossing | CM time, up step | Worst CM excursion, up step | Lowest vbn | Tone within 1 dB, down step | 2.2 x 2Q/w0 at code 1 |
+|---|---|---|---|---|---|
+| ss_hot | 0.86 us | 790 mV | 0.245 V | 1.66 us | 2.06 us |
+| ff_cold | 0.68 us | 808 mV | 0.260 V | 0.94 us | 1.38 us |
+| ff_hot_low_supply | 0.70 us | 789 mV | 0.234 V | 1.19 us | 1.52 us |
+| ss_low_rc | 1.01 us | 819 mV | 0.257 V | 0.98 us | 1.41 us |
+| ff_high_rc | 0.67 us | 744 mV | 0.239 V | 1.75 us | 2.06 us |
+| fs_hot | 0.69 us | 811 mV | 0.254 V | 1.14 us | 1.56 us |
+| sf_cold | 0.82 us | 805 mV | 0.254 V | 1.49 us | 1.83 us |
+
+After the step down the CM stayed inside its 20 mV band at every crossing (CM time 0).
+
 ## What each run covers
 
 `signoff sim` at a crossing runs a bench at the codes that its deck sets, because the crossing configuration holds
