@@ -91,7 +91,11 @@ benches simulate (the datasheet's Limitations).
 ### Planted faults
 
 Each is a patch that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug.
-All four were caught in run F.
+All four were caught in run F. The figures in the table come from earlier runs of the same faults on the same
+circuit, since run F's fault folders were not kept: the unit-enable fault's from run A (the `.ci/run` of commit
+c4a83cb), the negr and ctrl faults' from the fault runs of the `.ci/run` of commit 5872c27 (run E, which failed
+only because the ctrl fault then read as a crash). Every figure is from the extracted OTA with the other blocks'
+schematics, or from the model where the row is the model's.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -103,7 +107,8 @@ All four were caught in run F.
 In the unit-enable fault's run the model's f0 at code 2 reads 4.34 MHz at typical, no higher than code 1, where the
 clean design reads 8.66 MHz; its f0 at code 4 reads 21.46 MHz against 17.19, and its Q spread over the codes
 99.9 % against 10.3 % (run A, the `.ci/run` of commit c4a83cb). In the negr fault's run Q code 4 gives 6.5 at fc 4
-and 10.4 at fc 1 at typical, and Q code 1 gives 11.1 at fc 4 (`signoff sim ... q --corner typ` on a patched copy).
+and 10.4 at fc 1 at typical, and Q code 1 gives 11.1 at fc 4 (`signoff sim ... q --corner typ` on a patched copy,
+extracted OTA).
 
 ## The model
 
@@ -131,6 +136,8 @@ empty HOME, took 22 min 52 s of wall time on this machine (8 cores) and 147.2 mi
 inside the 160 min of CPU that CI allows. The `.ci/run` of commit c4a83cb had taken 125.5 min; the code-step bench,
 the logic flow and the two new faults were added since. It was not run pinned to 2 cores, where its wall time would
 be about 74 min if the CPU time spread evenly over both.
+Plain `make` on a clean clone of commit 20a7e09, with a fresh Python venv that held no packages and an empty HOME,
+installed them (cairosvg included) and exited 0 in 98.5 s of wall time, and redrew the response plot unchanged.
 The Makefile holds numpy's thread pools to one thread, so that each worker uses one core.
 
 Outside CI:

@@ -4,7 +4,8 @@ The quickwake biquad is a fully differential band-pass filter for the IF channel
 on SKY130. Its centre frequency is set by a 3-bit code from 4.3 MHz (code 1) to 29.8 MHz (code 7) at typical, and
 its Q by a second 3-bit code from about 5.5 to 30 or more. The receiver powers it down between bursts, and it passes
 signal about 0.62 us after enable rises at typical (1.05 us at the slow corner), so the block can be switched with
-the radio's own duty cycle.
+the radio's own duty cycle. These figures are from the extracted OTA with the other blocks' schematics (the runs
+named under Operation and Runs).
 
 The filter is a gyrator tank. Two identical OTAs and two grounded MIM capacitor pairs make the resonator, an input
 transconductor drives it, and a damping pair and a cross-coupled pair on each tank node set its Q. The frequency
@@ -102,7 +103,7 @@ one):
 
 Q code 4 gives Q of 10.2 to 11.1 over the frequency codes, and is the code that the linearity, wake and noise
 figures use for "Q 10" (Q code 3 gives 8.5 to 9.1, so Q code 4 is the harder case for HD3 and wake). At Q code 7
-1/Q stays at 0.019 or more at every locked corner and crossing (row q_top), and a kicked tank decays over
+1/Q stays at 0.019 or more at every locked corner and crossing (row q_top, run F), and a kicked tank decays over
 mismatch at typical and fast (rows decay_mismatch and decay_mismatch_fast).
 
 ![Q against Q code](plots/q_codes.png)
@@ -113,7 +114,7 @@ With en low every tail, mirror and switch is off, iref is opened and the supply 
 in power-down (to about 0.56 V at slow and 1.7 V at typical, design review of the drawn OTA, F2) and come back to
 0.9 V with the CM loops after enable.
 The output is within 1 dB of its final tone amplitude and within 20 mV of its final common mode 0.62 us (typical)
-to 1.05 us (slow) after en rises (fc 4, qc 4, a tone at f0 for 100 mV peak). At the slow corner the CM transient,
+to 1.05 us (slow) after en rises (fc 4, qc 4, a tone at f0 for 100 mV peak; run F, extracted OTA). At the slow corner the CM transient,
 not the tank's build-up, sets the time.
 
 ![Wake-up at typical](plots/wake_typ.png)
@@ -124,10 +125,11 @@ A frequency-code change can be made with the filter running. A step up from code
 common mode far off for a moment, because the newly enabled tail gates take their charge from the bias line vbn.
 The CM is back within 20 mV of its final value 0.75 us (typical), 1.10 us (slow) and 0.67 us (fast) after the step,
 and 1.01 us after it at worst over the crossings (ss_low_rc), in the codestep bench with a tone at f0 of code 1 and
-Q code 4. A step down from 7 to 1 keeps the CM within the 20 mV band.
+Q code 4 (run F at the locked corners, run G at the crossings, extracted OTA). A step down from 7 to 1 keeps the CM within the 20 mV band.
 
 After a step the tank builds its new amplitude with its own time constant 2Q/w0. At code 1 with Q 10 the tone is
-within 1 dB 1.27 to 1.37 us after the step at the locked corners and up to 1.75 us after it over the crossings. This
+within 1 dB 1.27 to 1.37 us after the step at the locked corners (run F) and up to 1.75 us after it over the
+crossings (run G). This
 is the filter's own bandwidth and not a property of the switching. After a round trip to code 7 and back, the tone
 at code 1 stays about 3 % low and 6 degrees late for tens of microseconds, while the switched-off units' tail nodes
 charge back up (typical, hand run described in the design notes).
@@ -205,12 +207,13 @@ because the gyrator OTAs carry Q times the input current and the two tones' prod
 
 ![Output noise density](plots/noise_typ.png)
 
-Output noise density at fc 4, qc 4 at typical, from .noise (noise bench). The density peaks at 274 nV/rtHz at
+Output noise density at fc 4, qc 4 at typical, from .noise (noise bench in `make plots`, extracted OTA, working
+tree over commit cd573ea). The density peaks at 274 nV/rtHz at
 17.18 MHz, and the integral over the -3 dB band (16.43 to 17.97 MHz) is 301 uV rms.
 
 ![Drawn gyrator OTA](plots/ota_layout.png)
 
-The drawn OTA, 187.9 x 146.2 um: the seven units' tails at the bottom, the degeneration resistors, the
+The drawn OTA, 187.9 x 146.2 um as `make layout` reports it: the seven units' tails at the bottom, the degeneration resistors, the
 common-centroid input array with dummies, the switches and the loads at the top, and the CMFB at the right end.
 
 ![Routed control logic](plots/ctrl_routed.png)
@@ -236,8 +239,8 @@ The control logic after the kit's stock OpenROAD flow (sky130hd), 80 x 80 um die
   1.62 V with high R and C (run F). A fixed 3-bit code cannot cover both. Three recorded attempts (a smaller and a larger degeneration share, and a recentred tank) confirmed the
   analysis. The cure is a background tuning
   loop against a master tank, planned after this release.
-- The cross-coupled CM loop of the two OTAs peaks at 0.164 (slow) below the CMFB crossover, against the project's
-  0.1. Its share moves the CM loop phase by at most 9.4 degrees, inside the margin that cmfb_pm holds.
+- The cross-coupled CM loop of the two OTAs peaks at 0.164 (slow, run F, extracted OTA) below the CMFB crossover,
+  against the project's 0.1. Its share moves the CM loop phase by at most 9.4 degrees, inside the margin that cmfb_pm holds.
 - A frequency-code step pulls vbn and vcmref down, and the output CM falls to about 0.1 V before it recovers. A bias
   line that switching cannot pull down is the next circuit change.
 - The stock flow synthesises the control logic again from the same RTL, so the routed cells (port buffers
@@ -245,7 +248,7 @@ The control logic after the kit's stock OpenROAD flow (sky130hd), 80 x 80 um die
   equivalence check between the two netlists was run, and the routed one was not simulated with the analog
   blocks.
 - The untrimmed differential offset spreads from -10.3 to +13.3 mV at 3 sigma about the mean (20 samples at
-  typical).
+  typical, run F, extracted OTA).
 - The benches run the input at a CM of 0.9 V only.
 
 ## Runs

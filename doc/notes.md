@@ -203,3 +203,12 @@ is open, so its input pair charges the tail node up until it cuts off. Before th
 V. After the round trip they start near 0.24 V and reach only 0.67 V at 20 us, and while they rise the off pairs
 still load the tank, so the tone stays some 3 % low and 6 degrees late and recovers over tens of us. It is well
 inside the 1 dB window, but it is a memory of the last code that the tone times above do not show.
+
+## Planted logic slip read as a crash
+
+The first `.ci/run` with the planted logic fault (ctrl decoding the frequency code as fc or 1) failed: signoff
+reported the fault as not caught, since the ctrl_sim target exited non-zero whenever the testbench counted a
+failure, so the faulty copy gave no figure at all and a crash is no catch. The testbench had found 24 failures.
+The target now fails only when the bench did not run to its count (no compile, a crash, no single `failures = N`
+line), prints the count otherwise, and the row ctrl_bench holds it to zero. The next `.ci/run` (commit 91b8632)
+caught the fault, and the clean tree still reads zero failures.
